@@ -1,0 +1,33 @@
+# canter-slice build and checks
+PYTHON ?= python3
+CORNER ?= tt
+SIGNOFF ?= signoff
+
+.PHONY: all netlist test signoff slice sim plots clean
+
+all: netlist test
+
+netlist: cells/canter_slice.spice
+
+cells/canter_slice.spice: tools/top_netlist.py
+	$(PYTHON) tools/top_netlist.py $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole slice at one corner: its ENOB, power and the other slice figures
+slice: netlist
+	$(SIGNOFF) sim signoff/slice.toml slice_sine --corner $(CORNER)
+
+# one bench at one corner, e.g. make sim BENCH=stage_gain
+sim: netlist
+	$(SIGNOFF) sim signoff/slice.toml $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	$(SIGNOFF) run signoff/slice.toml
+
+plots:
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

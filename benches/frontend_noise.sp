@@ -1,0 +1,116 @@
+frontend_noise: input-referred noise of the front end, fast and low-power modes
+
+.options sparse
+
+* SUPPLY, REFERENCE AND MODE
+Vdd vdd 0 {vdd}
+Vspeed speed 0 {vdd}
+Iref vdd iref 10u
+Riref vdd iref 10meg
+Xbias vdd 0 iref speed vpb vpc vnb vnc bias
+
+* TRACK AND HOLD, TRACKING
+Vinp source_p 0 dc 0.5 ac 0.5
+Vinn source_n 0 dc 0.5 ac 0.5 180
+Rsp source_p vinp 25
+Rsn source_n vinn 25
+Vtrack_th track_th 0 {vdd}
+Xth vdd 0 vinp vinn track_th holdp holdn track_hold
+Xvi_load vdd 0 holdp holdn load_outp load_outn speed vpb transconductor
+XLp load_outp load_outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 1's input
+XLn load_outn load_outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 1's input
+
+* HELD INPUT
+* After its sample the T/H adds no noise, so a DC level drives this V/I.
+Vheldp heldp 0 dc 0.5 ac 0.5
+Vheldn heldn 0 dc 0.5 ac 0.5 180
+Xvi vdd 0 heldp heldn vi_outp vi_outn speed vpb transconductor
+Vmon1p vi_outp r1p 0
+Vmon1n vi_outn r1n 0
+
+* STAGES 1 AND 2
+Vtrack1 track1 0 {vdd}
+Vtrack2 track2 0 {vdd}
+Vlatch latch 0 0
+Xstage1 vdd 0 r1p r1n s1_outp s1_outn track1 sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
+Xcmp1 vdd 0 sense1p sense1n latch decision1p decision1pb decision1n decision1nb d1 d1b comparator
+* Stage 1's reference goes to one side, as after its comparator decides.
+Vsteer1p steer1p 0 {vdd}
+Vsteer1pb steer1pb 0 0
+Vsteer1n steer1n 0 0
+Vsteer1nb steer1nb 0 {vdd}
+Vmon2p s1_outp r2p 0
+Vmon2n s1_outn r2n 0
+Xstage2 vdd 0 r2p r2n r3p r3n track2 sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
+Xcmp2 vdd 0 sense2p sense2n latch steer2p steer2pb steer2n steer2nb d2 d2b comparator
+XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
+XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
+
+.control
+* Results live in the const plot, since each analysis opens a plot of its own.
+* After a noise run the current plot holds its integrated noise.
+* 1 LSB is 1.953 mV differential at the input in both modes.
+op
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+let lsb = 1.953e-3
+let fstart = 1e3
+let fstop = 1e11
+let gain_th = 0
+let gain_vi = 0
+let gain_stages = 0
+let gain1 = 0
+let th_lsb = 0
+let vi_lsb = 0
+let stages_lsb = 0
+
+foreach fast 1 0
+  alter vspeed dc = $fast * $&supply
+  setplot const
+  let gain_th = 0
+  let gain_vi = 0
+  let gain_stages = 0
+  let th_lsb = -1
+  let vi_lsb = -1
+  let stages_lsb = -1
+
+  * DC GAINS, EVERY STAGE TRACKING
+  ac lin 1 1e3 1e3
+  let const.gain_th = abs(v(holdp) - v(holdn))
+  let const.gain_vi = abs(v(xstage1.g2p) - v(xstage1.g2n))
+  let const.gain_stages = abs(v(xstage2.g2p) - v(xstage2.g2n))
+  let const.gain1 = abs((i(vmon2p) - i(vmon2n)) / (i(vmon1p) - i(vmon1n)))
+
+  * TRACK AND HOLD NODE
+  noise v(holdp, holdn) vinp dec 30 $&fstart $&fstop
+  let const.th_lsb = onoise_total / gain_th / lsb
+
+  * V/I AND STAGE 1 TRACKING
+  noise v(xstage1.g2p, xstage1.g2n) vheldp dec 30 $&fstart $&fstop
+  let const.vi_lsb = onoise_total / gain_vi / lsb
+
+  * STAGE 1 HOLDING, SAMPLED BY STAGE 2
+  * 1.64 covers stages 2 to 14.
+  alter vtrack1 dc = 0
+  noise v(xstage2.g2p, xstage2.g2n) vheldp dec 30 $&fstart $&fstop
+  let const.stages_lsb = 1.64 * onoise_total / gain_stages / lsb
+  alter vtrack1 dc = $&supply
+
+  setplot const
+  let total_lsb = sqrt(th_lsb^2 + vi_lsb^2 + stages_lsb^2)
+  echo speed $fast: stage 1 current gain $&gain1, gains to the hold gates $&gain_th $&gain_vi $&gain_stages
+  if $fast > 0
+    echo noise_th_lsb = $&th_lsb
+    echo noise_vi_lsb = $&vi_lsb
+    echo noise_stages_lsb = $&stages_lsb
+    echo noise_lsb = $&total_lsb
+  else
+    echo noise_th_lowpower_lsb = $&th_lsb
+    echo noise_vi_lowpower_lsb = $&vi_lsb
+    echo noise_stages_lowpower_lsb = $&stages_lsb
+    echo noise_lowpower_lsb = $&total_lsb
+  end
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+V2 x 0 0.5

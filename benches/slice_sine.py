@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+"""Whole transistor slice, calibrated with weights from its own stage and front-end characterisation.
+
+fast:     a coherent 15 MHz sine at 32 MS/s, figures of slice_sine
+lowpower: eight known DC inputs at 8 MS/s, figures of slice_lowpower
+"""
+
+import os
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from meas import enob_of_reconstruction, fit_line, fit_stage, least_margins, read_wrdata  # noqa: E402
+from meas import reconstruct, worst_over_bits                                            # noqa: E402
+from meas.stage import GUARD, at, edges, held_points                                     # noqa: E402
+
+STAGES = 14
+WARMUP = 2                         # conversions before the record
+LATENCY = 7                        # periods from a sample to the capture of its last bit, rounded down
+FULL_SCALE_V = 0.25                # differential peak
+CODE_MID = 128                     # 8-bit codes, 128 codes to the peak
+
+SINE_SAMPLES = 32
+SINE_CYCLES = 15
+SINE_DBFS = -0.5
+SINE_PHASE_DEG = 20.0
+
+DC_LEVELS = np.array([-0.95, -0.7, -0.4, -0.1, 0.15, 0.45, 0.75, 0.95]) * FULL_SCALE_V
+DC_ERROR_LSB = 2.0                 # largest calibrated error accepted before power is reported
+
+VI_LEVELS = np.linspace(-1.0, 1.0, 11) * FULL_SCALE_V
+RESIDUE_PERIODS = 37               # length of benches/residue_levels.inc
+
+PERIOD = {"fast": 31.25e-9, "lowpower": 125e-9}
+BIAS = {"fast": 45e-6, "lowpower": 11.25e-6}
+
+BOARD = """* BOARD: SUPPLY, REFERENCE, SPEED AND CLOCK
+Vdd vdd 0 {{vdd}}
+Vspeed speed 0 {{vdd*{fast}}}
+Iref vdd iref 10u
+Riref vdd iref 10meg
+Vclk clk_source 0 PULSE(0 {{vdd}} 0 100p 100p {high:.6g} {period:.6g})
+Rclk clk_source clk 50
+"""
+
+SOURCE = """* INPUT, 25 OHM A SIDE, COMMON MODE 0.50 V
+Vsrcp srcp 0 {plus}
+Vsrcn srcn 0 {minus}
+Rsrcp srcp vinp 25
+Rsrcn srcn vinn 25
+"""
+
+
+# DECKS
+def deck(title, body, vectors, stop, data):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    listed = " ".join(vectors)
+    return (f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"save time {listed}\ntran 0.1n {stop:.6g}\nwrdata {data} {listed}\n.endc\n.end\n")
+
+
+def board(mode):
+    period = PERIOD[mode]
+    return BOARD.format(fast=1 if mode == "fast" else 0, high=period / 2 - 100e-12, period=period)
+
+
+def steps(levels, period, sign):
+    """PWL of differential levels, each set a quarter period before the track/hold tracks it."""
+    points = [(0.0, levels[0])]
+    for j, level in enumerate(levels[1:], start=1):
+        change = j * period - 0.25 * period
+        points += [(change, levels[j - 1]), (change + 0.5e-9, level)]
+    return "PWL(" + " ".join(f"{t:.6g} {0.5 + sign * v / 2:.6g}" for t, v in points) + ")"
+
+
+def stage_deck(mode):
+    body = (f".param fast={1 if mode == 'fast' else 0} tclk={PERIOD[mode]:.6g} ib={BIAS[mode]:.6g}\n"
+            + (ROOT / "benches/stage_fixture.inc").read_text()
+            + (ROOT / "benches/residue_levels.inc").read_text())
+    vectors = ["v(clk)", "i(Vinp)", "i(Vinn)", "i(Voutp)", "i(Voutn)", "v(dut_d)"]
+    return deck("stage characterisation", body, vectors, RESIDUE_PERIODS * PERIOD[mode], "stage.dat")
+
+
+def front_end_deck(mode):
+    period = PERIOD[mode]
+    body = board(mode) + SOURCE.format(plus=steps(VI_LEVELS, period, 1), minus=steps(VI_LEVELS, period, -1)) + """
+* FRONT END, STAGE 1 AND ITS LOAD
+Xclock vdd 0 clk track_th track_odd track_even latch_odd latch_even clock_phases
+Xbias vdd 0 iref speed vpb vpc vnb vnc bias
+Xth vdd 0 vinp vinn track_th holdp holdn track_hold
+Xvi vdd 0 holdp holdn vip vin speed vpb transconductor
+Vinp vip s1p 0
+Vinn vin s1n 0
+Xs1 vdd 0 s1p s1n s2p s2n track_odd sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
+Xc1 vdd 0 sense1p sense1n latch_odd steer1p steer1pb steer1n steer1nb d1 d1b comparator
+Xs2 vdd 0 s2p s2n s3p s3n track_even sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
+Xc2 vdd 0 sense2p sense2n latch_even steer2p steer2pb steer2n steer2nb d2 d2b comparator
+XTp s3p s3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTn s3n s3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+Cw1 track_th 0 100f
+Cw2 track_odd 0 100f
+Cw3 track_even 0 100f
+Cw4 latch_odd 0 100f
+Cw5 latch_even 0 100f
+Cw6 vpb 0 100f
+Cw7 vpc 0 100f
+Cw8 vnb 0 100f
+Cw9 vnc 0 100f
+"""
+    vectors = ["v(clk)", "i(Vinp)", "i(Vinn)"]
+    return deck("front-end characterisation", body, vectors, (len(VI_LEVELS) + 2) * period, "front_end.dat")
+
+
+def slice_deck(mode, plus, minus, conversions, title):
+    bits = " ".join(f"b{STAGES - k}" for k in range(1, STAGES + 1))
+    body = board(mode) + SOURCE.format(plus=plus, minus=minus) + f"""
+* SLICE AND THE LOAD ON ITS LAST RESIDUE
+.include {ROOT}/cells/canter_slice.spice
+Xslice vdd 0 vinp vinn clk iref speed {bits} resp resn canter_slice
+Vendp resp endp 0
+Vendn resn endn 0
+XTp endp endp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTn endn endn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+    stop = (conversions + WARMUP + LATENCY + 1.2) * PERIOD[mode]
+    return deck(title, body, slice_vectors(), stop, "slice.dat")
+
+
+def slice_vectors():
+    monitors = [f"i(v.xslice.vmon{k}{side})" for k in range(2, STAGES + 1) for side in "pn"]
+    return ["v(clk)", "i(vdd)"] + [f"v(b{b})" for b in range(STAGES)] + monitors + ["i(vendp)", "i(vendn)"]
+
+
+# RUNS
+def run_all(decks):
+    base = Path(os.environ["SIGNOFF_DIR"])
+    jobs = {}
+    for name, text in decks.items():
+        folder = base / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        with open(folder / "run.log", "w") as log:
+            jobs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT), clock.time(), folder)
+    for name, (job, start, folder) in jobs.items():
+        if job.wait() != 0:
+            sys.exit(f"slice: ngspice failed in {folder}")
+        print(f"wall_{name}_s = {clock.time() - start:.1f}")
+    return {name: folder for name, (_, _, folder) in jobs.items()}
+
+
+# CHARACTERISATION
+def stage_fit(folder, vdd):
+    raw = read_wrdata(folder / "stage.dat", ["v(clk)", "i(vinp)", "i(vinn)", "i(voutp)", "i(voutn)", "v(dut_d)"])
+    wave = {"time": raw["time"], "clk": raw["v(clk)"], "in_p": raw["i(vinp)"], "in_n": raw["i(vinn)"],
+            "out_p": raw["i(voutp)"], "out_n": raw["i(voutn)"], "d": raw["v(dut_d)"]}
+    points = held_points(wave, vdd, skip=2)
+    return fit_stage([p.r_in for p in points], [p.d for p in points], [p.r_out for p in points])
+
+
+def front_end_fit(folder, vdd, mode):
+    """Linear fit of the front end, and the cubic that maps its current back to the input voltage."""
+    raw = read_wrdata(folder / "front_end.dat", ["v(clk)", "i(vinp)", "i(vinn)"])
+    time = raw["time"]
+    rises = edges(time, raw["v(clk)"], vdd / 2, rising=True)
+    currents = []
+    for j in range(len(VI_LEVELS)):
+        # the track/hold samples level j at the falling edge in period j, stage 1 at the next rise
+        rise = rises[np.argmin(np.abs(rises - (j + 1) * PERIOD[mode]))]
+        currents.append(at(time, raw["i(vinp)"], rise - GUARD) - at(time, raw["i(vinn)"], rise - GUARD))
+    currents = np.array(currents)
+    return fit_line(VI_LEVELS, currents), np.polyfit(currents, VI_LEVELS, 3)
+
+
+# CONVERSION
+def read_slice(folder):
+    return read_wrdata(folder / "slice.dat", slice_vectors())
+
+
+def capture(raw, vdd, mode, conversions):
+    """Bits of each conversion at their capture edges, and the least setup and hold of each bit.
+
+    Stage k holds sample n from half a period k after it and is captured half a period later:
+    odd stages on the falling edge of clk, even stages on the rising edge."""
+    time = raw["time"]
+    period = PERIOD[mode]
+    falls = edges(time, raw["v(clk)"], vdd / 2, rising=False)
+    rises = edges(time, raw["v(clk)"], vdd / 2, rising=True)
+    samples = falls[WARMUP:WARMUP + conversions]
+    if samples.size != conversions:
+        raise ValueError("record too short for the conversions")
+    bits = np.zeros((conversions, STAGES), dtype=int)
+    margins = {}
+    for k in range(1, STAGES + 1):
+        wave = raw[f"v(b{STAGES - k})"]
+        edge_set = falls if k % 2 else rises
+        captures = np.array([edge_set[np.argmin(np.abs(edge_set - (s + (k + 1) * period / 2)))] for s in samples])
+        bits[:, k - 1] = [1 if at(time, wave, edge) > vdd / 2 else 0 for edge in captures]
+        changes = np.sort(np.concatenate([edges(time, wave, vdd / 2, True), edges(time, wave, vdd / 2, False)]))
+        margins[f"b{STAGES - k}"] = least_margins(changes, captures)
+    return bits, samples, worst_over_bits(margins)
+
+
+def codes_of(bits, stage, inverse):
+    r1 = reconstruct(bits, stage.gain, stage.step, stage.offset)
+    return CODE_MID + CODE_MID * np.polyval(inverse, r1) / FULL_SCALE_V
+
+
+def power_mw(raw, vdd, start, stop):
+    time = raw["time"]
+    window = (time >= start) & (time <= stop)
+    current = -np.trapezoid(raw["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    return current * vdd * 1e3
+
+
+def print_common_modes(raw, vdd, samples):
+    """Output common mode of every stage, read where the next stage ends its tracking."""
+    time = raw["time"]
+    falls = edges(time, raw["v(clk)"], vdd / 2, rising=False)
+    rises = edges(time, raw["v(clk)"], vdd / 2, rising=True)
+    for k in range(1, STAGES + 1):
+        pair = ("i(vendp)", "i(vendn)") if k == STAGES else (f"i(v.xslice.vmon{k + 1}p)", f"i(v.xslice.vmon{k + 1}n)")
+        reads = [e for e in (falls if k % 2 else rises) if samples[0] <= e <= samples[-1]]
+        common = np.mean([(at(time, raw[pair[0]], e - GUARD) + at(time, raw[pair[1]], e - GUARD)) / 2 for e in reads])
+        print(f"stage{k}_cm_ua = {common * 1e6:.2f}")
+
+
+def print_characterisation(stage, front_end):
+    print(f"char_stage_gain = {stage.gain:.5f}")
+    print(f"char_stage_step_ua = {stage.step * 1e6:.4f}")
+    print(f"char_stage_offset_ua = {stage.offset * 1e6:.4f}")
+    print(f"char_front_end_gm_us = {front_end.gm * 1e6:.3f}")
+
+
+# MODES
+def sine(vdd):
+    mode = "fast"
+    period = PERIOD[mode]
+    frequency = SINE_CYCLES / (SINE_SAMPLES * period)
+    amplitude = FULL_SCALE_V * 10 ** (SINE_DBFS / 20)
+    plus = f"SIN(0.5 {amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
+    minus = f"SIN(0.5 {-amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
+    folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
+                       "slice": slice_deck(mode, plus, minus, SINE_SAMPLES, "whole slice on a coherent sine")})
+    stage = stage_fit(folders["stage_char"], vdd)
+    front_end, inverse = front_end_fit(folders["front_end_char"], vdd, mode)
+    print_characterisation(stage, front_end)
+
+    raw = read_slice(folders["slice"])
+    print(f"timepoints = {raw['time'].size}")
+    bits, samples, worst = capture(raw, vdd, mode, SINE_SAMPLES)
+    codes = codes_of(bits, stage, inverse)
+    enob = enob_of_reconstruction(codes, SINE_CYCLES, CODE_MID, 1)
+    rounded = np.clip(np.round(codes), 0, 255)
+    print(f"enob = {enob.enob:.3f}")
+    print(f"amplitude_dbfs = {enob.amplitude_dbfs:.3f}")
+    print(f"clipped_codes = {int(np.count_nonzero((rounded == 0) | (rounded == 255)))}")
+    print(f"setup_margin_ns = {worst.setup * 1e9:.3f}")
+    print(f"hold_margin_ns = {worst.hold * 1e9:.3f}")
+    print(f"power_mw = {power_mw(raw, vdd, samples[0], samples[-1] + period):.3f}")
+    print_common_modes(raw, vdd, samples)
+
+
+def lowpower(vdd):
+    mode = "lowpower"
+    period = PERIOD[mode]
+    levels = np.concatenate([np.full(WARMUP, DC_LEVELS[0]), DC_LEVELS, np.full(LATENCY + 2, DC_LEVELS[-1])])
+    folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
+                       "slice": slice_deck(mode, steps(levels, period, 1), steps(levels, period, -1),
+                                           DC_LEVELS.size, "whole slice on eight DC inputs at low power")})
+    stage = stage_fit(folders["stage_char"], vdd)
+    front_end, inverse = front_end_fit(folders["front_end_char"], vdd, mode)
+    print_characterisation(stage, front_end)
+
+    raw = read_slice(folders["slice"])
+    print(f"timepoints = {raw['time'].size}")
+    bits, samples, worst = capture(raw, vdd, mode, DC_LEVELS.size)
+    codes = codes_of(bits, stage, inverse)
+    expected = CODE_MID + CODE_MID * DC_LEVELS / FULL_SCALE_V
+    error = float(np.max(np.abs(codes - expected)))
+    print(f"conversion_error_lsb = {error:.3f}")
+    print(f"setup_margin_ns = {worst.setup * 1e9:.3f}")
+    print(f"hold_margin_ns = {worst.hold * 1e9:.3f}")
+    print_common_modes(raw, vdd, samples)
+    if error > DC_ERROR_LSB:
+        sys.exit(f"slice_lowpower: calibrated conversions miss their inputs by {error:.2f} LSB "
+                 f"(at most {DC_ERROR_LSB}), so no power is reported")
+    print(f"power_mw = {power_mw(raw, vdd, samples[0], samples[-1] + period):.3f}")
+
+
+def main():
+    modes = {"fast": sine, "lowpower": lowpower}
+    mode = sys.argv[1] if len(sys.argv) > 1 else "fast"
+    if mode not in modes:
+        sys.exit(f"slice: unknown mode {mode!r}")
+    modes[mode](float(os.environ["SIGNOFF_VDD"]))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,104 @@
+from typing import NamedTuple
+
+import numpy as np
+
+GUARD = 0.3e-9           # read held values this long before the edge that ends them
+
+
+class HeldPoint(NamedTuple):
+    r_in: float
+    cm_in: float
+    r_out: float
+    cm_out: float
+    d: int
+    edge: float
+
+
+def edges(time, wave, level, rising):
+    """Times at which wave crosses level, rising or falling, by linear interpolation."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def at(time, wave, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise ValueError(f"{instant:.4g} s lies outside the record")
+    return float(np.interp(instant, time, wave))
+
+
+def held_points(wave, supply, skip):
+    """One point per conversion of an even stage: its input just before clk falls (end of
+    tracking), its output and decision just before the next clk rise (end of the load's tracking)."""
+    time = wave["time"]
+    falls = edges(time, wave["clk"], supply / 2, rising=False)
+    rises = edges(time, wave["clk"], supply / 2, rising=True)
+    points = []
+    for fall in falls[skip:]:
+        later = rises[rises > fall]
+        if later.size == 0:
+            break
+        rise = later[0]
+        in_p, in_n = at(time, wave["in_p"], fall - GUARD), at(time, wave["in_n"], fall - GUARD)
+        out_p, out_n = at(time, wave["out_p"], rise - GUARD), at(time, wave["out_n"], rise - GUARD)
+        d = 1 if at(time, wave["d"], rise - GUARD) > supply / 2 else -1
+        points.append(HeldPoint(in_p - in_n, (in_p + in_n) / 2, out_p - out_n, (out_p + out_n) / 2, d, fall))
+    if len(points) < 4:
+        raise ValueError(f"only {len(points)} conversions in the record")
+    return points
+
+
+def threshold(r_in, d):
+    """Input at which the decision changes: the middle of the bracket around the one sign change
+    of d over r_in. No change, a change the wrong way or more than one change gives infinity."""
+    order = np.argsort(r_in)
+    r, d = np.asarray(r_in, float)[order], np.asarray(d)[order]
+    flips = np.nonzero(d[1:] != d[:-1])[0]
+    if flips.size != 1 or d[0] != -1:
+        return float("inf")
+    k = flips[0]
+    return float((r[k] + r[k + 1]) / 2)
+
+
+def common_mode_gain(points, spread):
+    """dCM_out/dCM_in from the points whose input common mode sits apart from the rest."""
+    cm_in = np.array([p.cm_in for p in points])
+    centre = np.median(cm_in)
+    high = [p for p in points if p.cm_in > centre + spread]
+    low = [p for p in points if p.cm_in < centre - spread]
+    if not high or not low:
+        raise ValueError("no common-mode step in the record")
+    step_in = np.mean([p.cm_in for p in high]) - np.mean([p.cm_in for p in low])
+    step_out = np.mean([p.cm_out for p in high]) - np.mean([p.cm_out for p in low])
+    return float(step_out / step_in)
+
+
+def settling(time, residue, start, end, band):
+    """Settling time from start, overshoot and final value of a residue between start and end.
+
+    The final value is the one just before end; the residue is settled from the last instant
+    at which it lies outside final +- band."""
+    window = (time >= start) & (time <= end - GUARD)
+    if np.count_nonzero(window) < 3:
+        raise ValueError("no samples in the settling window")
+    t, r = time[window], residue[window]
+    final = r[-1]
+    outside = np.nonzero(np.abs(r - final) > band)[0]
+    settle = 0.0 if outside.size == 0 else float(t[outside[-1]] - start)
+    return settle, final
+
+
+def overshoot(time, residue, start, end, before, final, kick=0.0):
+    """Largest excursion past the final value in the direction of the step, as a share of the step,
+    from kick after start on."""
+    window = (time >= start + kick) & (time <= end - GUARD)
+    if np.count_nonzero(window) < 3:
+        raise ValueError("no samples in the overshoot window")
+    step = final - before
+    if step == 0:
+        raise ValueError("zero step")
+    beyond = (residue[window] - final) * np.sign(step)
+    return float(max(np.max(beyond), 0.0) / abs(step))
