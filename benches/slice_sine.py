@@ -203,10 +203,16 @@ def capture(raw, vdd, mode, conversions):
     for k in range(1, STAGES + 1):
         wave = raw[f"v(b{STAGES - k})"]
         edge_set = falls if k % 2 else rises
-        captures = np.array([edge_set[np.argmin(np.abs(edge_set - (s + (k + 1) * period / 2)))] for s in samples])
+        targets = samples + (k + 1) * period / 2
+        captures = np.array([edge_set[np.argmin(np.abs(edge_set - t))] for t in targets])
+        if np.any(np.abs(captures - targets) > period / 4):
+            raise ValueError(f"record too short for the capture edges of b{STAGES - k}")
         bits[:, k - 1] = [1 if at(time, wave, edge) > vdd / 2 else 0 for edge in captures]
         changes = np.sort(np.concatenate([edges(time, wave, vdd / 2, True), edges(time, wave, vdd / 2, False)]))
         margins[f"b{STAGES - k}"] = least_margins(changes, captures)
+    for name, margin in margins.items():
+        print(f"{name}_setup_ns = {margin.setup * 1e9:.3f}")
+        print(f"{name}_hold_ns = {margin.hold * 1e9:.3f}")
     return bits, samples, worst_over_bits(margins)
 
 
@@ -218,6 +224,8 @@ def codes_of(bits, stage, inverse):
 def power_mw(raw, vdd, start, stop):
     time = raw["time"]
     window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than two time points from {start:.4g} s to {stop:.4g} s")
     current = -np.trapezoid(raw["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
     return current * vdd * 1e3
 
@@ -260,6 +268,8 @@ def sine(vdd):
     bits, samples, worst = capture(raw, vdd, mode, SINE_SAMPLES)
     codes = codes_of(bits, stage, inverse)
     enob = enob_of_reconstruction(codes, SINE_CYCLES, CODE_MID, 1)
+    np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "codes.txt", np.column_stack([codes, bits]),
+               fmt=["%.6f"] + ["%d"] * STAGES, header="calibrated code before rounding, then bits 13 to 0")
     rounded = np.clip(np.round(codes), 0, 255)
     print(f"enob = {enob.enob:.3f}")
     print(f"amplitude_dbfs = {enob.amplitude_dbfs:.3f}")

@@ -211,3 +211,14 @@ def test_overshoot_of_monotonic_step_is_zero(before, final):
 def test_overshoot_with_zero_step_raises():
     with pytest.raises(ValueError):
         overshoot(TIME, np.full(TIME.size, 1e-6), START, END, 1e-6, 1e-6)
+
+
+@pytest.mark.parametrize("before, final", [(0.0, 4e-6), (3e-6, -1e-6)])
+def test_overshoot_skips_the_switch_kick(before, final):
+    residue = exponential(before, final)
+    spike = np.sign(final - before) * np.where(np.abs(TIME - START - 0.5e-9) < 0.2e-9, 8e-6, 0.0)
+    kicked = residue + spike
+    assert overshoot(TIME, kicked, START, END, before, final) > 1.0
+    assert overshoot(TIME, kicked, START, END, before, final, kick=1.5e-9) == 0.0
+    late = residue + np.sign(final - before) * np.where(np.abs(TIME - START - 3e-9) < 0.2e-9, 2e-6, 0.0)
+    assert overshoot(TIME, late, START, END, before, final, kick=1.5e-9) > 0.1

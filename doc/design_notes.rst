@@ -1,0 +1,92 @@
+Design notes
+============
+
+We keep here every design failure met while bringing the slice up, with its
+cause and its fix, and the places where the simulations moved a number of the
+architecture. Figures name the run that made them.
+
+Failures and fixes
+------------------
+
+Currents ring point to point in transient
+   The first stage_gain runs showed the stage currents oscillating from one
+   timepoint to the next by up to 10 uA. The cause is trapezoidal integration
+   on the diode-loaded input nodes, whose own capacitance is small. A rerun of
+   the same deck with ``method=gear`` gave clean steps, so every bench now runs
+   with Gear integration (``[spice]`` in ``signoff/slice.toml``, and the
+   header that command benches include).
+
+Comparator decisions with hysteresis
+   The first comparator fed its SR latch straight from the regenerative nodes.
+   A NAND input loads its node differently in each state of the latch, so the
+   decision threshold followed the previous bit and sat near +10 uA (22% of the
+   stage range, stage_gain at tt). Both latch nodes now drive one equal
+   inverter each, and the SR latch (NOR form) and the steering are fed from
+   those inverters. stage_gain at tt then put the threshold within 3% of the
+   stage range in both speeds.
+
+Reference step not split while the stage tracks
+   The first stage steered one I_ref sink through two switches with a common
+   source. In reset both were on, and the current went to whichever output sat
+   lower: 34.8 uA against 1 uA at tt in the frontend_noise set-up, instead of
+   18 uA to each side. The next stage's diode could then starve on a sign
+   reversal. I_ref is now two equal halves, each with a complementary switch
+   pair. In reset half a goes to outp and half b to outn; a decision sends both
+   halves to one side. The comparator supplies both polarities of its two
+   steering signals for this, so the stage and comparator ports differ from the
+   architecture's (steerp, steerpb, steern, steernb in place of d, db).
+
+Bias currents 12 to 17% high
+   The first bias tree gave I_ref = 42 uA and I_B = 50 uA in stage_gain at tt.
+   Its diodes sat at a vds of 0.7 to 0.9 V while the stage devices they set
+   sit at 0.3 to 0.4 V, and at L = 1 um the LVT devices' output conductance
+   made up the difference. The PMOS source diode and the I_ref diode are now
+   cascoded like the devices they feed. The master NMOS mirror, whose drain
+   sits 0.4 V above its diode, has 8 and 24 units in place of 9 and 27.
+   stage_gain at tt then read I_ref = 37.9 uA and an input common mode of
+   45 uA.
+
+Settling read from the comparator copies
+   The first stage_settle read the load stage's comparator copies, which carry
+   the latch's swings as capacitive spikes, and reported an overshoot of
+   4600%. It now reads the load stage's own output current, which follows
+   what the load tracks with a gain of -1.6. The load's switch closes about
+   0.5 ns after the sampling edge and kicks that current for about 0.5 ns by
+   charge sharing; overshoot is read from 1.5 ns after the edge on, where the
+   cascoded diode loop would ring.
+
+Clock check aborts with a fine print step
+   ngspice 45 stopped with "timestep too small" at a clock edge when the
+   clock_phases check deck asked for a print step of 1 to 10 ps. The print
+   step now scales with the period and the internal step is capped at 5 ps.
+
+Open
+----
+
+Input-referred noise above the row
+   frontend_noise reads 0.50 LSB at tt and at ss_hot against 0.4 LSB. Stage 1's
+   input diode and hold switch make about 80% of the V/I-and-stage-1 part, and
+   the stage part (0.37 LSB) is above the architecture's 0.25 LSB, because the
+   output sources are long-channel LVT units without source degeneration.
+   Noise and settling trade through the hold capacitance (stage_settle reads
+   11.6 ns at tt against 15 ns), so the fixes in order are source degeneration,
+   then the hold capacitance, then I_B. The row stands in the pending list.
+
+V/I pair out of saturation at ff_hot
+   frontend_ac at ff_hot gives a pair margin of -93 mV at the -250 mV peak:
+   the pair's threshold is low there and stage 1's input sits near 0.68 V.
+   Tying the pair's wells to vdd cures ff_hot but leaves 3.5 mV of tail margin
+   at ss_cold. No row holds this figure; it moves the V/I's third-order term,
+   which the calibration takes from the front-end characterisation.
+
+Changes to the architecture's numbers
+-------------------------------------
+
+- Stage 1's input node sits at 0.66 V at tt (stage_gain), set by the LVT
+  diode of 5 units of 2/1 um at 45 uA.
+- The stage's output sources are plain LVT units of 2/1 um, 9 uA each, not
+  degenerated sources. This costs noise (see above).
+- The residue gain before calibration is 1.567 in fast mode and 1.556 in low
+  power (stage_gain at tt), not 1.600: the switch's charge and the mirrors'
+  vds leave M2 a little short of 8/5 of M1.
+- I_ref is 37.9 uA, 0.84 I_B (stage_gain at tt).

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the
+specification and the plan, and were asked to break it with worked cases. A
+second reading of the plan and the specification added five more cases. Each
+finding below keeps its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. The second reading's cases are
+numbered 10 to 14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The crossed outputs give CM_out = 3 I_B - 1.6 CM_in - 0.4 I_B, so a
+       common-mode error grows by -1.6 a stage and starves a late stage.
+     - serious
+     - Copies of both hold gates feed a PMOS diode that adds 1.6 CM_in to both
+       outputs, so CM_out stays at I_B.
+     - stage_gain prints ``cm_gain`` and ``cm_gain_lowpower``; slice_sine
+       prints ``stageK_cm_ua`` for every stage.
+   * - 2
+     - A standard-threshold stage switch passing the diode's V_GS is off at
+       ss_cold.
+     - serious
+     - LVT mirrors and switch.
+     - stage_gain prints ``switch_overdrive_mv`` at the largest input side
+       (``switch_side_ib``, near 1.5 I_B) at every corner.
+   * - 3
+     - Settling budgeted at I_B; the next diode settles slowest at its lowest
+       current.
+     - serious
+     - Settling budgeted at the lowest side current, hold gate about 0.3 pF.
+     - stage_settle steps the residue between its extremes in both directions,
+       so each load side ends at its lowest and highest current, in both
+       speeds, at every corner.
+   * - 4
+     - A bit captured on the edge that resets it.
+     - serious
+     - An SR latch holds each bit to the next decision; bits are captured half
+       a period after their decision.
+     - slice_sine prints the least ``setup_margin_ns`` and ``hold_margin_ns``
+       over all bits at their capture edges.
+   * - 5
+     - The V/I pair and tails have no headroom with the standard PMOS
+       threshold.
+     - serious
+     - LVT pair in wells tied to the sources.
+     - frontend_ac prints ``pair_margin_mv`` and ``tail_margin_mv`` with a
+       +-250 mV held input.
+   * - 6
+     - Stage-only weights clip the sine at ff_hot, where the V/I's gain is 10%
+       high.
+     - serious
+     - slice_sine refers its codes to volts through the front end's transfer
+       measured at the same corner.
+     - slice_sine prints ``amplitude_dbfs`` and ``clipped_codes``.
+   * - 7
+     - A 32-sample ENOB of rounded codes swings by about 0.2 bit with the
+       sine's phase.
+     - moderate
+     - ENOB from a sine fit to the calibrated reconstruction before rounding,
+       with the ideal rounding noise added.
+     - ``tests/test_meas.py``: 100 phases of an ideal 8-bit quantiser spread
+       less than 0.05 bit.
+   * - 8
+     - The CI time was half of what the whole-slice runs take.
+     - moderate
+     - One whole-slice run a corner, saving only the nodes it reads.
+     - Each bench's wall time and the whole-slice run's accepted timepoints
+       (``timepoints``) are printed by CI and recorded in the README.
+   * - 9
+     - Low-power noise rules out the 7.3-bit stretch row.
+     - moderate
+     - None within the architecture; the stretch row prints unmet.
+     - frontend_noise prints ``noise_lowpower_lsb`` beside ``noise_lsb``.
+   * - 10
+     - The previous decision steers I_ref while a stage tracks, so on a sign
+       reversal the next diode starves and the held sample depends on the
+       previous bit.
+     - serious
+     - I_ref is two halves with complementary switch pairs; in reset one half
+       goes to each output, and only the new decision steers both.
+     - stage_settle's sequence reverses the residue's sign from both ends, in
+       both speeds.
+   * - 11
+     - The converter's capture edges are swapped, so each bit is captured as
+       it changes.
+     - serious
+     - Odd stages are captured on the falling edge and even stages on the
+       rising edge; the converter's input delays are to be referenced to the
+       edge that launches each decision.
+     - slice_sine captures on those edges and prints the margins. The radix
+       converter is not built yet and stands in the pending list with this
+       rule.
+   * - 12
+     - A model with no dynamic errors passes its ENOB row while the transistor
+       slice would miss 7.0 bits near 15 MHz.
+     - serious
+     - The model is to take the track/hold's and V/I's error on a sampled
+       15 MHz sine and the stage's memory of its previous sample.
+     - Not built yet; the model stands in the pending list with this rule.
+   * - 13
+     - Nothing binding shows that the slice converts at low power.
+     - serious
+     - slice_lowpower converts eight known DC inputs up to 0.95 of full scale
+       through the whole slice at 8 MS/s and stops, with no power figure,
+       unless every calibrated conversion lies within 2 LSB.
+     - slice_lowpower (``conversion_error_lsb``, then ``power_mw``).
+   * - 14
+     - A comparator offset under mismatch is assumed absorbed but nothing
+       measures it; in low power 15 mV is already 0.2 I_R.
+     - serious
+     - stage_gain finds the input at which the decision changes, in both
+       speeds, in every mismatch sample.
+     - The project's row ``comparator_threshold`` holds ``threshold_pct``
+       within 12.5% of the stage range at every corner and sample.

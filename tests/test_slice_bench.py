@@ -1,0 +1,210 @@
+import re
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
+import slice_sine as bench  # noqa: E402
+
+VDD = 1.8
+FAST = bench.PERIOD["fast"]
+STAGES = bench.STAGES
+RAMP = 0.1e-9
+DELAY = 1e-9
+GM = 120e-6
+
+Stage = namedtuple("Stage", "gain step offset")
+
+
+def wave(changes, values):
+    """values[0] until changes[0], values[i + 1] from changes[i]"""
+    points = [(0.0, values[0])]
+    for t, before, after in zip(changes, values[:-1], values[1:]):
+        points += [(t - RAMP / 2, before), (t + RAMP / 2, after)]
+    return points
+
+
+def sampled(lines, end):
+    time = np.unique(np.concatenate([[0.0, end]] + [[t for t, _ in p] for p in lines.values()]))
+    raw = {"time": time}
+    for name, points in lines.items():
+        raw[name] = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    return raw
+
+
+def clock(periods):
+    ticks = np.arange(1, 2 * periods) * FAST / 2
+    return wave(ticks, VDD * ((np.arange(ticks.size + 1) + 1) % 2))
+
+
+def record(pattern, delays=None, window=None):
+    """Clock high in the first half of each period; stage k settles DELAY after its decision instant"""
+    delays = delays or {}
+    conversions = len(pattern)
+    periods = conversions + bench.WARMUP + bench.LATENCY + 2
+    samples = (np.arange(conversions + 1) + bench.WARMUP + 0.5) * FAST
+    lines = {"v(clk)": clock(periods)}
+    for k in range(1, STAGES + 1):
+        bit = pattern[:, k - 1]
+        decisions = samples + k * FAST / 2 + delays.get(k, DELAY)
+        if window is None:
+            changes, values = decisions, [1 - bit[0], *bit, 1 - bit[-1]]
+        else:
+            ends = samples[:-1] + (k + 1) * FAST / 2 + window
+            changes = np.ravel(np.column_stack([decisions[:-1], ends]))
+            values = [1 - bit[0], *np.ravel(np.column_stack([bit, 1 - bit]))]
+        lines[f"v(b{STAGES - k})"] = wave(changes, VDD * np.array(values))
+    return sampled(lines, periods * FAST), samples[:-1]
+
+
+def pattern(conversions=16, seed=7):
+    return np.random.default_rng(seed).integers(0, 2, size=(conversions, STAGES))
+
+
+def forward(r, stage):
+    bits = []
+    for _ in range(STAGES):
+        d = np.where(r > 0, 1.0, -1.0)
+        bits.append((d + 1) / 2)
+        r = stage.gain * r - d * stage.step + stage.offset
+    return np.column_stack(bits).astype(int)
+
+
+# INPUT STEPS
+
+def pwl(text):
+    numbers = [float(x) for x in re.fullmatch(r"PWL\((.*)\)", text).group(1).split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_steps_set_each_level_a_quarter_period_early():
+    period = 100e-9
+    time, value = pwl(bench.steps([0.1, -0.2, 0.05], period, 1))
+    assert time == pytest.approx([0.0, 75e-9, 75.5e-9, 175e-9, 175.5e-9], abs=1e-15)
+    assert value == pytest.approx([0.55, 0.55, 0.4, 0.4, 0.525])
+
+
+def test_steps_of_minus_side_mirror_around_half_volt():
+    levels = bench.DC_LEVELS
+    plus_time, plus = pwl(bench.steps(levels, FAST, 1))
+    minus_time, minus = pwl(bench.steps(levels, FAST, -1))
+    assert minus_time == pytest.approx(plus_time)
+    assert plus + minus == pytest.approx(np.ones(plus.size))
+    assert plus - minus == pytest.approx(np.repeat(levels, 2)[:-1], abs=1e-6)
+
+
+# CAPTURE
+
+def test_capture_returns_bits_and_margins(capsys):
+    bits_in = pattern()
+    raw, samples = record(bits_in)
+    bits, found, worst = bench.capture(raw, VDD, "fast", len(bits_in))
+    np.testing.assert_array_equal(bits, bits_in)
+    assert found == pytest.approx(samples, abs=1e-15)
+    assert worst.setup == pytest.approx(FAST / 2 - DELAY, abs=1e-12)
+    assert worst.hold == pytest.approx(FAST / 2 + DELAY, abs=1e-12)
+    printed = dict(re.findall(r"^(b\d+_(?:setup|hold)_ns) = ([-0-9.]+)$", capsys.readouterr().out, re.M))
+    assert len(printed) == 2 * STAGES
+    for b in range(STAGES):
+        assert float(printed[f"b{b}_setup_ns"]) == pytest.approx(14.625)
+        assert float(printed[f"b{b}_hold_ns"]) == pytest.approx(16.625)
+
+
+def test_capture_reads_each_stage_on_its_own_edge():
+    bits_in = pattern(seed=11)
+    raw, _ = record(bits_in, window=2e-9)
+    bits, _, worst = bench.capture(raw, VDD, "fast", len(bits_in))
+    np.testing.assert_array_equal(bits, bits_in)
+    assert worst.hold == pytest.approx(2e-9, abs=1e-12)
+
+
+def test_change_at_capture_edge_leaves_no_margin():
+    raw, _ = record(pattern(), delays={8: FAST / 2})
+    _, _, worst = bench.capture(raw, VDD, "fast", 16)
+    least, bit = min((worst.setup, worst.setup_bit), (worst.hold, worst.hold_bit))
+    assert least < 1e-12
+    assert bit == "b6"
+
+
+def test_capture_refuses_record_without_enough_samples():
+    raw, _ = record(pattern(8))
+    with pytest.raises(ValueError, match="too short"):
+        bench.capture(raw, VDD, "fast", 8 + bench.LATENCY + 3)
+
+
+def test_capture_refuses_record_cut_before_last_captures():
+    raw, samples = record(pattern())
+    keep = raw["time"] <= samples[-1] + 2 * FAST
+    with pytest.raises(ValueError):
+        bench.capture({name: values[keep] for name, values in raw.items()}, VDD, "fast", 16)
+
+
+# CODES
+
+def test_codes_of_ideal_pipeline():
+    stage = Stage(1.98, 30e-6, 0.1e-6)
+    inverse = np.array([0.005 / (GM * 0.25) ** 3, 0.0, 1 / GM, 0.0])
+    levels = np.linspace(-0.24, 0.24, 97)
+    current = GM * levels
+    for _ in range(20):
+        current -= (np.polyval(inverse, current) - levels) / np.polyval(np.polyder(inverse), current)
+    bits = forward(current, stage)
+    expected = 128 + 128 * levels / 0.25
+    assert np.max(np.abs(bench.codes_of(bits, stage, inverse) - expected)) < 0.01
+    assert np.max(np.abs(bench.codes_of(bits, stage._replace(step=-stage.step), inverse) - expected)) > 10
+    assert np.max(np.abs(bench.codes_of(bits, stage, -inverse) - expected)) > 10
+
+
+# POWER
+
+def test_power_of_constant_current():
+    time = np.linspace(0.0, 1e-6, 1001)
+    raw = {"time": time, "i(vdd)": np.full(time.size, -1e-3)}
+    assert bench.power_mw(raw, 1.8, 0.2e-6, 0.8e-6) == pytest.approx(1.8)
+
+
+def test_power_of_square_current():
+    period = 100e-9
+    ticks = np.arange(1, 20) * period / 2
+    raw = sampled({"i(vdd)": wave(ticks, -2e-3 * ((np.arange(ticks.size + 1) + 1) % 2)),
+                   "marks": [(25e-9, 0.0), (425e-9, 0.0)]}, 1e-6)
+    assert bench.power_mw(raw, 1.8, 25e-9, 425e-9) == pytest.approx(1.8, rel=1e-9)
+
+
+def test_power_window_without_samples_raises():
+    raw = {"time": np.arange(10) * 1e-9, "i(vdd)": np.full(10, -1e-3)}
+    with pytest.raises((ValueError, IndexError)):
+        bench.power_mw(raw, 1.8, 3.2e-9, 3.8e-9)
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_power_window_of_one_sample_raises():
+    raw = {"time": np.arange(10) * 1e-9, "i(vdd)": np.full(10, -1e-3)}
+    with pytest.raises(ValueError):
+        bench.power_mw(raw, 1.8, 2.5e-9, 3.5e-9)
+
+
+# FRONT END
+
+def test_front_end_fit_from_currents_before_each_rise(tmp_path):
+    levels = bench.VI_LEVELS
+    a3 = 0.002 * GM / 0.25**2
+    currents = GM * levels + a3 * levels**3
+    periods = levels.size + 2
+    rises = (np.arange(levels.size) + 1) * FAST
+    changes = np.ravel(np.column_stack([rises - 2e-9, rises]))
+    held = [1e-3, *np.ravel(np.column_stack([currents, np.full(levels.size, 1e-3)]))]
+    raw = sampled({"v(clk)": clock(periods), "i(vinp)": wave(changes, 40e-6 + np.array(held) / 2),
+                   "i(vinn)": wave(changes, 40e-6 - np.array(held) / 2)}, periods * FAST)
+    names = ["time", "v(clk)", "i(vinp)", "i(vinn)"]
+    np.savetxt(tmp_path / "front_end.dat", np.column_stack([raw[n] for n in names]), fmt="%.15e",
+               header=" ".join(names), comments="")
+    fit, inverse = bench.front_end_fit(tmp_path, VDD, "fast")
+    assert fit.gm == pytest.approx(np.sum(levels * currents) / np.sum(levels**2), rel=1e-9)
+    assert fit.gm == pytest.approx(GM, rel=3e-3)
+    assert np.max(np.abs(np.polyval(inverse, currents) - levels)) < 1e-6
+    assert np.max(np.abs(currents / fit.gm - levels)) > 1e-5
