@@ -57,13 +57,16 @@ Rsrcn srcn vinn 25
 
 
 # DECKS
-def deck(title, body, vectors, stop, data):
+def deck(title, body, vectors, stop, data, mode):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     listed = " ".join(vectors)
+
+    # the print step is also the largest internal step: 0.1 ns at 32 MS/s, scaled with the period
+    step = PERIOD[mode] / 312.5
     return (f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"save time {listed}\ntran 0.1n {stop:.6g}\nwrdata {data} {listed}\n.endc\n.end\n")
+            f"save time {listed}\ntran {step:.4g} {stop:.6g}\nwrdata {data} {listed}\n.endc\n.end\n")
 
 
 def board(mode):
@@ -85,7 +88,7 @@ def stage_deck(mode):
             + (ROOT / "benches/stage_fixture.inc").read_text()
             + (ROOT / "benches/residue_levels.inc").read_text())
     vectors = ["v(clk)", "i(Vinp)", "i(Vinn)", "i(Voutp)", "i(Voutn)", "v(dut_d)"]
-    return deck("stage characterisation", body, vectors, RESIDUE_PERIODS * PERIOD[mode], "stage.dat")
+    return deck("stage characterisation", body, vectors, RESIDUE_PERIODS * PERIOD[mode], "stage.dat", mode)
 
 
 def front_end_deck(mode):
@@ -117,7 +120,7 @@ Cw8 vnb 0 100f
 Cw9 vnc 0 100f
 """
     vectors = ["v(clk)", "i(Vinp)", "i(Vinn)"]
-    return deck("front-end characterisation", body, vectors, (len(VI_LEVELS) + 2) * period, "front_end.dat")
+    return deck("front-end characterisation", body, vectors, (len(VI_LEVELS) + 2) * period, "front_end.dat", mode)
 
 
 def slice_deck(mode, plus, minus, conversions, title):
@@ -132,7 +135,7 @@ XTp endp endp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.5
 XTn endn endn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """
     stop = (conversions + WARMUP + LATENCY + 1.2) * PERIOD[mode]
-    return deck(title, body, slice_vectors(), stop, "slice.dat")
+    return deck(title, body, slice_vectors(), stop, "slice.dat", mode)
 
 
 def slice_vectors():
@@ -186,7 +189,7 @@ def read_slice(folder):
     return read_wrdata(folder / "slice.dat", slice_vectors())
 
 
-def capture(raw, vdd, mode, conversions):
+def capture(raw, vdd, mode, conversions, with_margins=True):
     """Bits of each conversion at their capture edges, and the least setup and hold of each bit.
 
     Stage k holds sample n from half a period k after it and is captured half a period later:
@@ -208,8 +211,12 @@ def capture(raw, vdd, mode, conversions):
         if np.any(np.abs(captures - targets) > period / 4):
             raise ValueError(f"record too short for the capture edges of b{STAGES - k}")
         bits[:, k - 1] = [1 if at(time, wave, edge) > vdd / 2 else 0 for edge in captures]
+        if not with_margins:
+            continue
         changes = np.sort(np.concatenate([edges(time, wave, vdd / 2, True), edges(time, wave, vdd / 2, False)]))
         margins[f"b{STAGES - k}"] = least_margins(changes, captures)
+    if not with_margins:
+        return bits, samples, None
     for name, margin in margins.items():
         print(f"{name}_setup_ns = {margin.setup * 1e9:.3f}")
         print(f"{name}_hold_ns = {margin.hold * 1e9:.3f}")
@@ -293,13 +300,14 @@ def lowpower(vdd):
 
     raw = read_slice(folders["slice"])
     print(f"timepoints = {raw['time'].size}")
-    bits, samples, worst = capture(raw, vdd, mode, DC_LEVELS.size)
+    # a DC input leaves most bits standing, so their margins are read on the sine at 32 MS/s
+    bits, samples, _ = capture(raw, vdd, mode, DC_LEVELS.size, with_margins=False)
     codes = codes_of(bits, stage, inverse)
     expected = CODE_MID + CODE_MID * DC_LEVELS / FULL_SCALE_V
+    for level, code, want in zip(DC_LEVELS, codes, expected):
+        print(f"code_at_{level * 1e3:+.0f}mv = {code:.2f}")
     error = float(np.max(np.abs(codes - expected)))
     print(f"conversion_error_lsb = {error:.3f}")
-    print(f"setup_margin_ns = {worst.setup * 1e9:.3f}")
-    print(f"hold_margin_ns = {worst.hold * 1e9:.3f}")
     print_common_modes(raw, vdd, samples)
     if error > DC_ERROR_LSB:
         sys.exit(f"slice_lowpower: calibrated conversions miss their inputs by {error:.2f} LSB "

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from meas import fit_stage, read_wrdata                         # noqa: E402
+from meas import fit_line, fit_stage, read_wrdata                         # noqa: E402
 from meas.stage import at, common_mode_gain, edges, held_points, overshoot, settling, threshold   # noqa: E402
 
 STAGE_RANGE = {"fast": 45e-6, "lowpower": 11.25e-6}             # I_R, differential peak
@@ -39,14 +39,24 @@ def gain(folder):
         wave = load(folder / f"gain_{mode}.dat", switch)
         points = held_points(wave, supply(), skip=2)
         cm_in = np.array([p.cm_in for p in points])
-        plain = [p for p in points if abs(p.cm_in - np.median(cm_in)) < 0.05 * STAGE_RANGE[mode]]
-        fit = fit_stage([p.r_in for p in plain], [p.d for p in plain], [p.r_out for p in plain])
-        middle = threshold([p.r_in for p in plain], [p.d for p in plain])
+        # the residue gain is defined over the stage's range; a driver offset can push levels past it
+        plain = [p for p in points if abs(p.cm_in - np.median(cm_in)) < 0.05 * STAGE_RANGE[mode]
+                 and abs(p.r_in) <= STAGE_RANGE[mode]]
+        r_in, d, r_out = [p.r_in for p in plain], [p.d for p in plain], [p.r_out for p in plain]
         suffix = "" if mode == "fast" else "_lowpower"
-        print(f"gain = {fit.gain:.5f}")
-        print(f"gain{suffix}_mode = {fit.gain:.5f}")
-        print(f"step{suffix}_ua = {fit.step * 1e6:.4f}")
-        print(f"offset{suffix}_ua = {fit.offset * 1e6:.4f}")
+        if len(set(d)) == 2:
+            fit = fit_stage(r_in, d, r_out)
+            gain = fit.gain
+            print(f"step{suffix}_ua = {fit.step * 1e6:.4f}")
+            print(f"offset{suffix}_ua = {fit.offset * 1e6:.4f}")
+            middle = threshold(r_in, d)
+        else:
+            # one decision over the whole range: the slope still gives the gain, and the
+            # threshold lies beyond the widest level
+            gain = fit_line(r_in, r_out).gm
+            middle = max(abs(r) for r in r_in)
+        print(f"gain = {gain:.5f}")
+        print(f"gain{suffix}_mode = {gain:.5f}")
         print(f"threshold_pct = {100 * abs(middle) / STAGE_RANGE[mode]:.3f}")
         print(f"cm_gain{suffix} = {common_mode_gain(points, 0.05 * STAGE_RANGE[mode]):.4f}")
 
@@ -64,7 +74,7 @@ def gain(folder):
 # RESIDUE LINEARITY
 def residue(folder):
     wave = load(folder / "residue_fast.dat")
-    points = held_points(wave, supply(), skip=2)
+    points = [p for p in held_points(wave, supply(), skip=2) if abs(p.r_in) <= STAGE_RANGE["fast"]]
     fit = fit_stage([p.r_in for p in points], [p.d for p in points], [p.r_out for p in points])
     print(f"inl_pct = {fit.linearity_pct(2 * STAGE_RANGE['fast']):.4f}")
     print(f"residue_gain = {fit.gain:.5f}")

@@ -10,8 +10,8 @@ XMc1n inn vnc dm1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58
 * HOLD SWITCHES AND CAPACITORS
 XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ about 1.3 kohm, 0.4 ns with the hold gate
 XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1  $ 0.2 pF, with the gates about 0.3 pF for kT/C
-XChn g2n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1  $ 0.1 pF, about 0.28 pF with the gates: settling at ss_hot before noise
+XChn g2n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
 
 * HELD MIRRORS, OUTPUTS CROSSED
 XM2p dm2p g2p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units against 5, gain 1.6

@@ -55,6 +55,13 @@ Settling read from the comparator copies
    charge sharing; overshoot is read from 1.5 ns after the edge on, where the
    cascoded diode loop would ring.
 
+Settling and residue linearity at the slow corners
+   With a 0.2 pF hold capacitor, stage_settle read 16.2 ns at ss_cold and
+   17.8 ns at ss_hot against 15 ns, and stage_residue 0.13 and 0.18 %FS
+   against 0.1, because the residue had not settled when the next stage
+   sampled it (time constant 2.4 ns at ss_hot). A 0.1 pF capacitor gave
+   12.8 ns and 0.05 %FS at ss_hot. The noise estimate rises with it.
+
 Clock check aborts with a fine print step
    ngspice 45 stopped with "timestep too small" at a clock edge when the
    clock_phases check deck asked for a print step of 1 to 10 ps. The print
@@ -63,14 +70,36 @@ Clock check aborts with a fine print step
 Open
 ----
 
+Comparator threshold, stage offset and gain under mismatch
+   The first full sign-off run gave no figure for 24 of the 40 mismatch
+   samples of stage_gain: in those the decision did not change sign within
+   the stage's range. The comparator compares one-unit copies of the held
+   currents (9 uA a side), whose own mismatch and that of the latch devices
+   are large against the copies' difference of r/5. A 16-sample Monte Carlo
+   run of one stage at tt showed the rest: the two 5-unit input diodes differ
+   by 6 mV rms in gate voltage (2.7 uA, 6% of the stage range, in fast mode),
+   and the stage's output offset is 7.5 uA rms. The kit's mismatch on the
+   2 um2 mirror units is the cause, so the fix is a resize of the mirrors with
+   the hold capacitor traded for their gate area, and a comparator that
+   senses the hold-gate voltages through an isolating preamplifier.
+
+   One attempt is recorded. A latch with a PMOS input pair straight on the
+   hold gates (no preamplifier) removed the copies, but its tail node jumps
+   by about 1 V when it fires and its 4 um2 input pair couples that onto the
+   0.27 pF hold gates. stage_gain and stage_settle at tt then read a gain of
+   1.714, a settling time of 25 ns and an overshoot of 14%, against 1.567,
+   11.6 ns and 0.4% with the current comparator, so that comparator was put
+   back. The rows residue_gain and comparator_threshold stand in the pending
+   list.
+
 Input-referred noise above the row
    frontend_noise reads 0.50 LSB at tt and at ss_hot against 0.4 LSB. Stage 1's
    input diode and hold switch make about 80% of the V/I-and-stage-1 part, and
    the stage part (0.37 LSB) is above the architecture's 0.25 LSB, because the
    output sources are long-channel LVT units without source degeneration.
-   Noise and settling trade through the hold capacitance (stage_settle reads
-   11.6 ns at tt against 15 ns), so the fixes in order are source degeneration,
-   then the hold capacitance, then I_B. The row stands in the pending list.
+   Noise and settling trade through the hold capacitance, so the fixes in
+   order are source degeneration, then the hold capacitance, then I_B. The
+   row stands in the pending list.
 
 V/I pair out of saturation at ff_hot
    frontend_ac at ff_hot gives a pair margin of -93 mV at the -250 mV peak:

@@ -118,6 +118,9 @@ numbered 10 to 14.
        measures it; in low power 15 mV is already 0.2 I_R.
      - serious
      - stage_gain finds the input at which the decision changes, in both
-       speeds, in every mismatch sample.
+       speeds, in every mismatch sample. The comparator itself is still open:
+       under the kit's mismatch its threshold lies outside the limit, and the
+       row stands in the pending list (design notes, "Comparator threshold,
+       stage offset and gain under mismatch").
      - The project's row ``comparator_threshold`` holds ``threshold_pct``
        within 12.5% of the stage range at every corner and sample.

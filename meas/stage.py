@@ -100,5 +100,5 @@ def overshoot(time, residue, start, end, before, final, kick=0.0):
     step = final - before
     if step == 0:
         raise ValueError("zero step")
-    beyond = (residue[window] - final) * np.sign(step)
-    return float(max(np.max(beyond), 0.0) / abs(step))
+    beyond = float(np.max((residue[window] - final) * np.sign(step)))
+    return beyond / abs(step) if beyond > 0 else 0.0

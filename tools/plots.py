@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the README's plots from the latest signoff runs at tt under build/signoff."""
+"""Draw the README's plots from the tt runs of a signoff output folder (default build/signoff/slice)."""
 
 import sys
 from pathlib import Path
@@ -18,15 +18,14 @@ from meas.stage import held_points                 # noqa: E402
 import stage_post                                  # noqa: E402
 
 OUT = ROOT / "doc/img"
+BASE = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/slice")
 
 
 def run_folder(bench):
-    """The tt folder of a bench from a whole signoff run, else from signoff sim."""
-    for base in (f"build/signoff/slice/spec/{bench}", f"build/signoff/slice.sim.{bench}/spec/{bench}"):
-        folder = ROOT / base / "tt"
-        if folder.is_dir():
-            return folder
-    sys.exit(f"plots: no tt run of {bench} under build/signoff")
+    folder = BASE / "spec" / bench / "tt"
+    if not folder.is_dir():
+        sys.exit(f"plots: no tt run of {bench} under {BASE}")
+    return folder
 
 
 def residue():

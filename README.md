@@ -21,14 +21,48 @@ The approach follows the current-mode pipeline of "A 4 GSample/s 8-bit ADC in
 ## Results
 
 Figures at the typical corner (tt, 1.80 V, 27 C) from the schematics on
-transistors, with junction areas and estimated wire loads. Each names the run
-that made it: `signoff sim signoff/slice.toml BENCH --corner tt`. Rows not met
+transistors, with junction areas and estimated wire loads. Each names the bench
+whose run made it, `signoff sim signoff/slice.toml BENCH --corner tt` on this
+tree. "Schematic" means the hand-written cells, "transistors" the whole slice
+of them in one run. Rows not met
 yet stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure at tt | From | Run |
+|---|---|---|---|---|
+| residue_gain | 1.50 to 1.70, every corner and mismatch sample | 1.556 fast, 1.541 low power without mismatch; mismatch samples fall outside (pending) | schematic | stage_gain |
+| residue_linearity | at most 0.1 %FS | 0.027 %FS | schematic | stage_residue |
+| settling_fast | at most 15 ns | 8.8 ns | schematic | stage_settle |
+| settling_lowpower | at most 60 ns | 46.1 ns | schematic | stage_settle |
+| stage_stability | at most 5% overshoot | 0.65% | schematic | stage_settle |
+| track_bandwidth (at ss_cold) | at least 500 MHz | 2180 MHz | schematic | frontend_ac |
+| track_bandwidth_typical (stretch) | at least 1000 MHz | 2180 MHz | schematic | frontend_ac |
+| input_noise (at ss_hot) | at most 0.4 LSB | 0.59 LSB, unmet (pending) | schematic, estimate from .noise | frontend_noise |
+| function_typical | at least 7.0 bit | 7.65 bit | transistors | slice_sine |
+| function (every corner) | at least 7.0 bit | 7.65 bit | transistors | slice_sine |
+| power_fast | at most 10 mW | 7.99 mW | transistors | slice_sine |
+| power_lowpower | at most 3 mW | 2.17 mW | transistors | slice_lowpower |
+| comparator_threshold (project row) | within 12.5% of the stage range, every corner and mismatch sample | 0.39% without mismatch; mismatch samples fall outside (pending) | schematic | stage_gain |
+| enob, missing_codes, enob_lowpower, model_agreement | | model not built yet (pending) | model | model_adc, slice_sine |
+| logic rows | | radix converter not built yet (pending) | | radix_bench, radix_reset, radix_flow |
 
-The whole-slice run converts a 32-sample coherent sine through all 840-odd
-transistors in fast mode. Its ENOB comes from a three-parameter sine fit to
+Other figures of the same runs at tt: the slice's fitted amplitude is
+-0.52 dBFS with no code at 0 or 255; every stage's output common mode is
+45.1 uA (12.2 uA at low power); the least setup and hold margins of the bits
+at their capture edges are 14.7 ns and 16.4 ns; eight DC inputs at 8 MS/s
+convert within 0.69 LSB of their values; the stage's common-mode gain is
+0.008 (0.04 at low power) and its switch has 375 mV of overdrive at 1.4 I_B.
+The same whole-slice bench at the other corners gives 7.71 bit at ss_cold,
+7.63 at ss_hot and 7.51 at ff_hot, with 7.1 to 9.0 mW
+(`signoff sim signoff/slice.toml slice_sine --corner ss_cold,ss_hot,ff_hot`).
+
+![Whole slice at tt](doc/img/slice_sine_tt.png)
+![Stage residue at tt](doc/img/stage_residue_tt.png)
+![Largest residue step at tt](doc/img/stage_settle_tt.png)
+
+The plots are drawn by `tools/plots.py` from the tt runs above.
+
+The whole-slice run converts a 32-sample coherent sine through all 892
+MOSFETs in fast mode. Its ENOB comes from a three-parameter sine fit to
 the calibrated reconstruction before 8-bit rounding, with the ideal rounding
 noise added; the weights come from the bench's own stage and front-end
 characterisation at the same corner.
