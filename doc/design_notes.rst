@@ -93,17 +93,23 @@ Comparator threshold, stage offset and gain under mismatch
    list.
 
 Input-referred noise above the row
-   frontend_noise reads 0.50 LSB at tt and at ss_hot against 0.4 LSB. Stage 1's
-   input diode and hold switch make about 80% of the V/I-and-stage-1 part, and
-   the stage part (0.37 LSB) is above the architecture's 0.25 LSB, because the
-   output sources are long-channel LVT units without source degeneration.
-   Noise and settling trade through the hold capacitance, so the fixes in
-   order are source degeneration, then the hold capacitance, then I_B. The
-   row stands in the pending list.
+   With the 0.2 pF hold capacitor frontend_noise read 0.50 LSB at tt and at
+   ss_hot against 0.4 LSB; with the 0.1 pF capacitor that settling needs it
+   reads 0.59 LSB at tt and ss_hot and 0.72 LSB at ff_hot. Stage 1's input
+   diode and hold switch make about 80% of the V/I-and-stage-1 part. In the
+   stage part, a per-device .noise breakdown at ss_hot puts stage 2's diodes
+   and switches first (about a quarter of the power), then stage 1's two
+   reference sinks, the bias generator's I_ref diode and stage 1's fixed
+   output sources. Noise and settling trade through the hold capacitance, and
+   the remaining knobs are a filtered I_ref bias line, quieter reference sinks,
+   degenerated output sources and I_B. By the estimate in the architecture's
+   budget, reaching 0.4 LSB at the settling limit takes about 1.4 times the
+   current, which the 10 mW row leaves no room for. The row stands in the
+   pending list.
 
 V/I pair out of saturation at ff_hot
    frontend_ac at ff_hot gives a pair margin of -93 mV at the -250 mV peak:
-   the pair's threshold is low there and stage 1's input sits near 0.68 V.
+   the pair's threshold is low there against stage 1's input diode.
    Tying the pair's wells to vdd cures ff_hot but leaves 3.5 mV of tail margin
    at ss_cold. No row holds this figure; it moves the V/I's third-order term,
    which the calibration takes from the front-end characterisation.
@@ -111,11 +117,15 @@ V/I pair out of saturation at ff_hot
 Changes to the architecture's numbers
 -------------------------------------
 
-- Stage 1's input node sits at 0.66 V at tt (stage_gain), set by the LVT
-  diode of 5 units of 2/1 um at 45 uA.
+- Stage 1's input node is the gate of an LVT diode of 5 units of 2/1 um at
+  45 uA; frontend_ac's pair margin (85 mV at tt, -93 mV at ff_hot) is read
+  against it.
 - The stage's output sources are plain LVT units of 2/1 um, 9 uA each, not
   degenerated sources. This costs noise (see above).
-- The residue gain before calibration is 1.567 in fast mode and 1.556 in low
+- The residue gain before calibration is 1.556 in fast mode and 1.541 in low
   power (stage_gain at tt), not 1.600: the switch's charge and the mirrors'
   vds leave M2 a little short of 8/5 of M1.
-- I_ref is 37.9 uA, 0.84 I_B (stage_gain at tt).
+- I_ref is 39.0 uA, 0.87 I_B (stage_gain at tt).
+- The hold gate is about 0.28 pF (0.1 pF of it the capacitor), not 0.3 pF.
+- The comparator compares current copies of the two hold gates, as in the
+  architecture, but its steering outputs come in both polarities (see above).
