@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Whole transistor slice, calibrated with weights from its own stage and front-end characterisation.
-
-fast:     a coherent 15 MHz sine at 32 MS/s, figures of slice_sine
-lowpower: eight known DC inputs at 8 MS/s, figures of slice_lowpower
-"""
-
 import os
 import subprocess
 import sys

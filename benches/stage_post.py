@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the stage benches from the waveforms their decks write."""
-
 import os
 import sys
 from pathlib import Path
@@ -42,6 +40,9 @@ def gain(folder):
         # the residue gain is defined over the stage's range; a driver offset can push levels past it
         plain = [p for p in points if abs(p.cm_in - np.median(cm_in)) < 0.05 * STAGE_RANGE[mode]
                  and abs(p.r_in) <= STAGE_RANGE[mode]]
+        if len(plain) < 4:
+            sys.exit(f"stage_post: only {len(plain)} levels of the {mode} run fall inside the stage's range, "
+                     "too few for a gain")
         r_in, d, r_out = [p.r_in for p in plain], [p.d for p in plain], [p.r_out for p in plain]
         suffix = "" if mode == "fast" else "_lowpower"
         if len(set(d)) == 2:

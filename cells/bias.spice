@@ -1,4 +1,3 @@
-* Bias generator: mirror tree from the bench's iref, every output quartered when speed is low
 .subckt bias vdd vss iref speed vpb vpc vnb vnc
 
 * REFERENCE DIODE

@@ -1,4 +1,3 @@
-* Regenerative current comparator with SR latch, resets while its stage tracks
 .subckt comparator vdd vss sensep sensen latch steerp steerpb steern steernb d db
 
 * REGENERATIVE LATCH

@@ -1,4 +1,3 @@
-* Radix-1.6 switched-current stage: cascoded input diode, hold switch, held mirror of gain 1.6, reference step
 .subckt stage vdd vss inp inn outp outn track sensep sensen steerp steerpb steern steernb vpb vpc vnb vnc
 
 * INPUT DIODES

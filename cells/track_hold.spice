@@ -1,4 +1,3 @@
-* Differential track and hold: NMOS switch into 100 fF per side, samples on the fall of track
 .subckt track_hold vdd vss vinp vinn track holdp holdn
 
 * SWITCHES

@@ -1,4 +1,3 @@
-* Degenerated PMOS V/I: 144 uS differential in fast mode, a quarter in low power
 .subckt transconductor vdd vss holdp holdn outp outn speed vpb
 
 * SPEED INVERTER

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Wall time of each bench run under a signoff output folder, from its run folders' files:
-the deck or command line is written when a run starts, its log last when it ends."""
-
 import sys
 from pathlib import Path
 
 
 def runs(spec):
+    # a run's deck or command line is written when it starts, its log last when it ends
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         for run in sorted(p for p in bench.iterdir() if p.is_dir()):
             start = [run / name for name in ("run.sp", "command.log.cmd") if (run / name).exists()]

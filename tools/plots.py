@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Draw the README's plots from the tt runs of a signoff output folder (default build/signoff/slice)."""
-
 import sys
 from pathlib import Path
 

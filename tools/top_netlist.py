@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write cells/canter_slice.spice, the top level that connects the slice's blocks."""
-
 import sys
 
 STAGES = 14

@@ -24,8 +24,7 @@ Figures at the typical corner (tt, 1.80 V, 27 C) from the schematics on
 transistors, with junction areas and estimated wire loads. Each names the bench
 whose run made it, `signoff sim signoff/slice.toml BENCH --corner tt` on this
 tree. "Schematic" means the hand-written cells, "transistors" the whole slice
-of them in one run. Rows not met
-yet stand in `signoff/pending`.
+of them in one run. Rows not met yet stand in `signoff/pending`.
 
 | Row | Limit | Figure at tt | From | Run |
 |---|---|---|---|---|
@@ -42,7 +41,8 @@ yet stand in `signoff/pending`.
 | power_fast | at most 10 mW | 7.99 mW | transistors | slice_sine |
 | power_lowpower | at most 3 mW | 2.17 mW | transistors | slice_lowpower |
 | comparator_threshold (project row) | within 12.5% of the stage range, every corner and mismatch sample | 0.39% without mismatch; mismatch samples fall outside (pending) | schematic | stage_gain |
-| enob, missing_codes, enob_lowpower, model_agreement | | model not built yet (pending) | model | model_adc, slice_sine |
+| enob, missing_codes, model_agreement | | model not built yet (pending) | model | model_adc, slice_sine |
+| enob_lowpower (stretch) | at least 7.3 bit | model not built yet; a stretch row is only printed | model | model_adc |
 | logic rows | | radix converter not built yet (pending) | | radix_bench, radix_reset, radix_flow |
 
 Other figures of the same runs at tt: the slice's fitted amplitude is
@@ -101,4 +101,22 @@ Tools the project needs:
 
 ## CI time
 
-CI_TIMES
+One `.ci/run` on a fresh clone, on the 8-core development machine, took
+29 minutes: 30 s of tests, 27 minutes of the sign-off's rows and 2 minutes
+of its planted fault, and ended `SIGNOFF OPEN`. Wall time of each bench run
+in that run, several runs sharing the cores at once:
+
+| bench | runs | longest (s) | all runs (s) |
+|---|---|---|---|
+| stage_gain | 40 | 160 | 5005 |
+| stage_residue | 4 | 142 | 509 |
+| stage_settle | 4 | 139 | 499 |
+| frontend_ac | 2 | 2 | 4 |
+| frontend_noise | 1 | 7 | 7 |
+| slice_sine | 4 | 901 | 3543 |
+| slice_lowpower | 1 | 448 | 448 |
+
+The whole-slice run in slice_sine accepts 16,409 to 16,617 timepoints over
+41 clock periods at the four corners (`timepoints`), and the low-power one
+7,660 over 18 periods. CI prints this table from the run folders with
+`tools/bench_times.py`.
