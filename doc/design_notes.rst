@@ -62,6 +62,21 @@ Settling and residue linearity at the slow corners
    sampled it (time constant 2.4 ns at ss_hot). A 0.1 pF capacitor gave
    12.8 ns and 0.05 %FS at ss_hot. The noise estimate rises with it.
 
+Gain fits spoiled by levels outside the stage's range
+   Under mismatch the driver stage's own offset moved some of stage_gain's
+   levels past the stage range (up to 53 uA against 45 uA), where the stage
+   under test is no longer linear, and the fitted gain grew with them. The
+   fit now takes only the levels within the range; a sample with fewer than
+   four such levels gives no figure and fails, and a sample whose decision
+   never changes gives its gain from the slope alone and its threshold as
+   beyond the widest level.
+
+Bit margins of standing bits
+   slice_lowpower's eight DC inputs leave most bits unchanged from one
+   conversion to the next, so their setup and hold margins are undefined and
+   the first version stopped there. That bench now reads only the bits; the
+   margins are read on the 15 MHz sine, where every bit changes.
+
 Clock check aborts with a fine print step
    ngspice 45 stopped with "timestep too small" at a clock edge when the
    clock_phases check deck asked for a print step of 1 to 10 ps. The print

@@ -31,7 +31,8 @@ numbered 10 to 14.
      - serious
      - LVT mirrors and switch.
      - stage_gain prints ``switch_overdrive_mv`` at the largest input side
-       (``switch_side_ib``, near 1.5 I_B) at every corner.
+       its levels reach (``switch_side_ib``, 1.38 to 1.46 I_B without
+       mismatch) at every corner; at ss_cold it reads 172 mV.
    * - 3
      - Settling budgeted at I_B; the next diode settles slowest at its lowest
        current.
