@@ -2,6 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
+RUNS ?= build/signoff/slice
 
 .PHONY: all deps netlist test signoff slice sim plots clean
 
@@ -31,7 +32,7 @@ signoff: deps netlist
 
 plots: deps
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py $(RUNS)
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from meas import enob_of_reconstruction, fit_line, fit_stage, least_margins, read_wrdata  # noqa: E402
 from meas import reconstruct, worst_over_bits                                            # noqa: E402
 from meas.stage import GUARD, at, edges, held_points                                     # noqa: E402
+import stage_post                                                                        # noqa: E402
 
 STAGES = 14
 WARMUP = 2                         # conversions before the record
@@ -157,10 +158,7 @@ def run_all(decks):
 
 # CHARACTERISATION
 def stage_fit(folder, vdd):
-    raw = read_wrdata(folder / "stage.dat", ["v(clk)", "i(vinp)", "i(vinn)", "i(voutp)", "i(voutn)", "v(dut_d)"])
-    wave = {"time": raw["time"], "clk": raw["v(clk)"], "in_p": raw["i(vinp)"], "in_n": raw["i(vinn)"],
-            "out_p": raw["i(voutp)"], "out_n": raw["i(voutn)"], "d": raw["v(dut_d)"]}
-    points = held_points(wave, vdd, skip=2)
+    points = held_points(stage_post.load(folder / "stage.dat"), vdd, skip=2)
     return fit_stage([p.r_in for p in points], [p.d for p in points], [p.r_out for p in points])
 
 
@@ -298,7 +296,7 @@ def lowpower(vdd):
     bits, samples, _ = capture(raw, vdd, mode, DC_LEVELS.size, with_margins=False)
     codes = codes_of(bits, stage, inverse)
     expected = CODE_MID + CODE_MID * DC_LEVELS / FULL_SCALE_V
-    for level, code, want in zip(DC_LEVELS, codes, expected):
+    for level, code in zip(DC_LEVELS, codes):
         print(f"code_at_{level * 1e3:+.0f}mv = {code:.2f}")
     error = float(np.max(np.abs(codes - expected)))
     print(f"conversion_error_lsb = {error:.3f}")

@@ -26,6 +26,11 @@ def load(path, extra=()):
     return wave
 
 
+def in_range(points, mode):
+    """The residue gain is defined over the stage's range; a driver offset can push levels past it."""
+    return [p for p in points if abs(p.r_in) <= STAGE_RANGE[mode]]
+
+
 def supply():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
@@ -37,9 +42,7 @@ def gain(folder):
         wave = load(folder / f"gain_{mode}.dat", switch)
         points = held_points(wave, supply(), skip=2)
         cm_in = np.array([p.cm_in for p in points])
-        # the residue gain is defined over the stage's range; a driver offset can push levels past it
-        plain = [p for p in points if abs(p.cm_in - np.median(cm_in)) < 0.05 * STAGE_RANGE[mode]
-                 and abs(p.r_in) <= STAGE_RANGE[mode]]
+        plain = in_range([p for p in points if abs(p.cm_in - np.median(cm_in)) < 0.05 * STAGE_RANGE[mode]], mode)
         if len(plain) < 4:
             sys.exit(f"stage_post: only {len(plain)} levels of the {mode} run fall inside the stage's range, "
                      "too few for a gain")
@@ -75,7 +78,7 @@ def gain(folder):
 # RESIDUE LINEARITY
 def residue(folder):
     wave = load(folder / "residue_fast.dat")
-    points = [p for p in held_points(wave, supply(), skip=2) if abs(p.r_in) <= STAGE_RANGE["fast"]]
+    points = in_range(held_points(wave, supply(), skip=2), "fast")
     fit = fit_stage([p.r_in for p in points], [p.d for p in points], [p.r_out for p in points])
     print(f"inl_pct = {fit.linearity_pct(2 * STAGE_RANGE['fast']):.4f}")
     print(f"residue_gain = {fit.gain:.5f}")

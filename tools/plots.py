@@ -28,7 +28,7 @@ def run_folder(bench):
 
 def residue():
     wave = stage_post.load(run_folder("stage_residue") / "residue_fast.dat")
-    points = held_points(wave, 1.8, skip=2)
+    points = stage_post.in_range(held_points(wave, 1.8, skip=2), "fast")
     r_in = np.array([p.r_in for p in points]) * 1e6
     r_out = np.array([p.r_out for p in points]) * 1e6
     d = np.array([p.d for p in points])
