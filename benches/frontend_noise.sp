@@ -17,8 +17,8 @@ Rsn source_n vinn 25
 Vtrack_th track_th 0 {vdd}
 Xth vdd 0 vinp vinn track_th holdp holdn track_hold
 Xvi_load vdd 0 holdp holdn load_outp load_outn speed vpb transconductor
-XLp load_outp load_outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 1's input
-XLn load_outn load_outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 1's input
+XLp load_outp load_outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 1's input
+XLn load_outn load_outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 1's input
 
 * HELD INPUT
 * After its sample the T/H adds no noise, so a DC level drives this V/I.
@@ -43,8 +43,8 @@ Vmon2p s1_outp r2p 0
 Vmon2n s1_outn r2n 0
 Xstage2 vdd 0 r2p r2n r3p r3n track2 sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
 Xcmp2 vdd 0 sense2p sense2n latch steer2p steer2pb steer2n steer2nb d2 d2b comparator
-XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
-XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
+XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
+XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
 
 .control
 * Results live in the const plot, since each analysis opens a plot of its own.

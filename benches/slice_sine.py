@@ -100,8 +100,8 @@ Xs1 vdd 0 s1p s1n s2p s2n track_odd sense1p sense1n steer1p steer1pb steer1n ste
 Xc1 vdd 0 sense1p sense1n latch_odd steer1p steer1pb steer1n steer1nb d1 d1b comparator
 Xs2 vdd 0 s2p s2n s3p s3n track_even sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
 Xc2 vdd 0 sense2p sense2n latch_even steer2p steer2pb steer2n steer2nb d2 d2b comparator
-XTp s3p s3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTn s3n s3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTp s3p s3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTn s3n s3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 Cw1 track_th 0 100f
@@ -126,8 +126,8 @@ def slice_deck(mode, plus, minus, conversions, title):
 Xslice vdd 0 vinp vinn clk iref speed {bits} resp resn canter_slice
 Vendp resp endp 0
 Vendn resn endn 0
-XTp endp endp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTn endn endn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTp endp endp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTn endn endn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """
     stop = (conversions + WARMUP + LATENCY + 1.2) * PERIOD[mode]
     return deck(title, body, slice_vectors(), stop, "slice.dat", mode)

@@ -29,8 +29,8 @@ Xload vdd 0 load_inp load_inn load_outp load_outn track_odd load_sensep load_sen
 Xload_cmp vdd 0 load_sensep load_sensen latch_odd load_steerp load_steerpb load_steern load_steernb load_d load_db comparator
 Vtermp load_outp term_p 0
 Vtermn load_outn term_n 0
-XTp term_p term_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTn term_n term_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTp term_p term_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTn term_n term_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 Cw1 track_odd 0 100f

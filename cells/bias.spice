@@ -1,24 +1,24 @@
 .subckt bias vdd vss iref speed vpb vpc vnb vnc
 
 * REFERENCE DIODE
-XMref iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA a unit from the 10 uA iref
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA a unit from the 10 uA iref
 
 * MASTER CURRENT
-XMlow vpb iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 9 uA, always on; 8 units, because its vds of 0.9 V gives each 12% more than the diode
-XMhigh nhigh iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 27 uA more in fast mode
+XMlow vpb iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 9 uA, always on; 8 units, because its vds of 0.9 V gives each 12% more than the diode
+XMhigh nhigh iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 27 uA more in fast mode
 XSspeed vpb speed nhigh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so its drop is a few mV
 
 * PMOS SOURCE GATE
 * The diodes here are cascoded like the devices they feed, so each copy sees its own vds.
-XPpb pbx vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 9 uA a unit in fast mode, as in the stages
-XPpbc vpb vpc pbx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stage cascode unit
+XPpb pbx vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 9 uA a unit in fast mode, as in the stages
+XPpbc vpb vpc pbx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stage cascode unit
 XCpb vpb vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1  $ holds vpb against kickback from 14 stages
 
 * NMOS SINK GATE
-XPnb pnx vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 36 uA copy
-XPnbc vnb vpc pnx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnbc vnb vnc nbx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the reference step cascode
-XMnb nbx vnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same unit as the stage mirrors
+XPnb pnx vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 36 uA copy
+XPnbc vnb vpc pnx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnbc vnb vnc nbx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the reference step cascode
+XMnb nbx vnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same unit as the stage mirrors
 XCnb vnb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1  $ holds vnb against kickback
 
 * NMOS CASCODE GATE

@@ -5,15 +5,15 @@ XIp speedb speed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XIn speedb speed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
 
 * TAILS
-XTp sp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 bias units, 45 uA fast
-XTn sn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 bias units, 45 uA fast
+XTp sp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 bias units, 45 uA fast
+XTn sn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 bias units, 45 uA fast
 
 * PAIR, DRAINS CROSSED
 * Raising holdp cuts the current of XPp, so its drain goes to outn.
 * Each device sits in its own well tied to its source; with the well on vdd
 * the tails run out of headroom at ss_cold.
-XPp outn holdp sp sp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2/gm about half of the degeneration
-XPn outp holdn sn sn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2/gm about half of the degeneration
+XPp outn holdp sp sp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2/gm about half of the degeneration
+XPn outp holdn sn sn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2/gm about half of the degeneration
 
 * DEGENERATION
 XRlow sp sn vss sky130_fd_pr__res_high_po_0p69 l=84.8  $ 40 kohm, alone in low power
@@ -23,6 +23,6 @@ XRfn sn fn vss sky130_fd_pr__res_high_po_0p69 l=7.96  $ 4.3 kohm, fast branch ha
 * FAST-MODE SWITCH
 * Two halves with a shared well on the mid node: no body effect while on,
 * and back-to-back well junctions while off.
-XSfp fp speedb fm fm sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.5 kohm for the pair at tt
-XSfn fn speedb fm fm sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.5 kohm for the pair at tt
+XSfp fp speedb fm fm sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.5 kohm for the pair at tt
+XSfn fn speedb fm fm sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.5 kohm for the pair at tt
 .ends transconductor
