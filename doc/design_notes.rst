@@ -82,6 +82,40 @@ Clock check aborts with a fine print step
    clock_phases check deck asked for a print step of 1 to 10 ps. The print
    step now scales with the period and the internal step is capped at 5 ps.
 
+Mismatch drawn for one unit of a multi-unit device
+   The kit scales a device's mismatch by 1/sqrt(l*w*mult), and ngspice's m
+   leaves the kit's mult at 1, so every device written ``m=5`` drew the
+   mismatch of a single 2 um2 unit. Every MOSFET of more than one unit is now
+   written ``m=N mult=N``, and ``tests/test_device_units.py`` fails on one
+   that is not. stage_gain with 10 mismatch samples at tt, on the same cells
+   before and after the change (``signoff sim signoff/slice.toml stage_gain
+   --corner tt --samples 10``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure over 10 samples
+        - m alone
+        - m with mult
+      * - gain, fast
+        - 1.505 to 1.593
+        - 1.534 to 1.570
+      * - gain, low power
+        - 1.448 to 1.600
+        - 1.466 to 1.559
+      * - threshold, fast (% of the range)
+        - 6.6 to 52.8
+        - 5.9 to 60.6
+      * - threshold, low power (% of the range)
+        - 45.9 to 97.3
+        - 38.6 to 92.8
+
+   In both sets sample 4 gives no low-power figure, because only one of its
+   levels falls inside the stage's range. The gain spread shrinks with mult
+   as expected, but the thresholds do not: they are set by the comparator's
+   one-unit copies and its minimum-size latch, which were single units
+   before and stay so.
+
 Open
 ----
 
