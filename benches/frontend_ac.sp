@@ -1,4 +1,4 @@
-frontend_ac: track bandwidth, V/I transconductance and headroom, fast mode
+frontend_ac: track bandwidth in fast mode, V/I transconductance and headroom in both speeds
 
 * SUPPLY, REFERENCE AND MODE
 Vdd vdd 0 {vdd}
@@ -41,48 +41,75 @@ meas ac f3db_hz when hold_db=-3.0103 fall=1
 let bandwidth_mhz = f3db_hz / 1e6
 echo bandwidth_mhz = $&bandwidth_mhz
 
-* HELD INPUT, BOTH POLARITIES
+* HELD INPUT, BOTH POLARITIES, BOTH SPEEDS
 * Results live in the const plot, since each op opens a plot of its own.
 * A margin is |vds| - |vdsat| of the BSIM4 instance inside the kit subcircuit.
+op
+let supply = v(vdd)
 setplot const
+let supply = op1.supply
 let pair_margin = 10
 let tail_margin = 10
+let pair_margin_fast = 10
+let tail_margin_fast = 10
 let current_high = 0
 let current_low = 0
-foreach vd 0.25 -0.25
-  alter vinp dc = 0.5 + $vd / 2
-  alter vinn dc = 0.5 - $vd / 2
-  op
-  let margin_pp = abs(@m.xvi.xpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin_pn = abs(@m.xvi.xpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin_tp = abs(@m.xvi.xtp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xtp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin_tn = abs(@m.xvi.xtn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xtn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let drain_p = v(vi_outp)
-  let drain_n = v(vi_outn)
-  echo held $vd V: pair $&margin_pp $&margin_pn, tail $&margin_tp $&margin_tn, drains $&drain_p $&drain_n
-  if margin_pp < pair_margin
-    let const.pair_margin = margin_pp
+let gm_fast = 0
+foreach fast 1 0
+  alter vspeed dc = $fast * $&supply
+  let const.pair_margin = 10
+  let const.tail_margin = 10
+  foreach vd 0.25 -0.25
+    alter vinp dc = 0.5 + $vd / 2
+    alter vinn dc = 0.5 - $vd / 2
+    op
+    let margin_pp = abs(@m.xvi.xpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin_pn = abs(@m.xvi.xpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin_tp = abs(@m.xvi.xtp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xtp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin_tn = abs(@m.xvi.xtn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xtn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let drain_p = v(vi_outp)
+    let drain_n = v(vi_outn)
+    echo speed $fast, held $vd V: pair $&margin_pp $&margin_pn, tail $&margin_tp $&margin_tn, drains $&drain_p $&drain_n
+    if margin_pp < pair_margin
+      let const.pair_margin = margin_pp
+    end
+    if margin_pn < pair_margin
+      let const.pair_margin = margin_pn
+    end
+    if margin_tp < tail_margin
+      let const.tail_margin = margin_tp
+    end
+    if margin_tn < tail_margin
+      let const.tail_margin = margin_tn
+    end
+    if $vd > 0
+      let const.current_high = i(vmonp) - i(vmonn)
+    else
+      let const.current_low = i(vmonp) - i(vmonn)
+    end
   end
-  if margin_pn < pair_margin
-    let const.pair_margin = margin_pn
-  end
-  if margin_tp < tail_margin
-    let const.tail_margin = margin_tp
-  end
-  if margin_tn < tail_margin
-    let const.tail_margin = margin_tn
-  end
-  if $vd > 0
-    let const.current_high = i(vmonp) - i(vmonn)
-  else
-    let const.current_low = i(vmonp) - i(vmonn)
+  setplot const
+  if $fast > 0
+    let pair_margin_fast = pair_margin
+    let tail_margin_fast = tail_margin
+    let gm_fast = (current_high - current_low) / 0.5
   end
 end
-let pair_margin_mv = pair_margin * 1000
-let tail_margin_mv = tail_margin * 1000
-let gm_us = (current_high - current_low) / 0.5 * 1e6
+let pair_margin_lowpower_mv = pair_margin * 1000
+let tail_margin_lowpower_mv = tail_margin * 1000
+let gm_lowpower_us = (current_high - current_low) / 0.5 * 1e6
+let pair_margin_fast_mv = pair_margin_fast * 1000
+let tail_margin_fast_mv = tail_margin_fast * 1000
+let gm_us = gm_fast * 1e6
+let pair_margin_mv = min(pair_margin_fast_mv, pair_margin_lowpower_mv)
+let tail_margin_mv = min(tail_margin_fast_mv, tail_margin_lowpower_mv)
+echo pair_margin_fast_mv = $&pair_margin_fast_mv
+echo tail_margin_fast_mv = $&tail_margin_fast_mv
+echo pair_margin_lowpower_mv = $&pair_margin_lowpower_mv
+echo tail_margin_lowpower_mv = $&tail_margin_lowpower_mv
 echo pair_margin_mv = $&pair_margin_mv
 echo tail_margin_mv = $&tail_margin_mv
 echo gm_us = $&gm_us
+echo gm_lowpower_us = $&gm_lowpower_us
 .endc
 .end

@@ -47,70 +47,56 @@ XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 p
 XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
 
 .control
-* Results live in the const plot, since each analysis opens a plot of its own.
-* After a noise run the current plot holds its integrated noise.
-* 1 LSB is 1.953 mV differential at the input in both modes.
+* Each analysis leaves its integrated noise, device by device, in a file of its own
+* (print all of the noise2 plot), and noise_post.py refers it to the input. An empty
+* plot is made current before each one, so a failed analysis leaves an empty file
+* rather than the previous analysis's noise.
 op
 let supply = v(vdd)
 setplot const
 let supply = op1.supply
-let lsb = 1.953e-3
-let fstart = 1e3
-let fstop = 1e11
 let gain_th = 0
 let gain_vi = 0
 let gain_stages = 0
-let gain1 = 0
-let th_lsb = 0
-let vi_lsb = 0
-let stages_lsb = 0
+let gain_stage = 0
 
 foreach fast 1 0
   alter vspeed dc = $fast * $&supply
+  set mode = lowpower
+  if $fast > 0
+    set mode = fast
+  end
   setplot const
   let gain_th = 0
   let gain_vi = 0
   let gain_stages = 0
-  let th_lsb = -1
-  let vi_lsb = -1
-  let stages_lsb = -1
+  let gain_stage = 0
 
   * DC GAINS, EVERY STAGE TRACKING
   ac lin 1 1e3 1e3
   let const.gain_th = abs(v(holdp) - v(holdn))
   let const.gain_vi = abs(v(xstage1.g2p) - v(xstage1.g2n))
   let const.gain_stages = abs(v(xstage2.g2p) - v(xstage2.g2n))
-  let const.gain1 = abs((i(vmon2p) - i(vmon2n)) / (i(vmon1p) - i(vmon1n)))
+  let const.gain_stage = abs((i(vmon2p) - i(vmon2n)) / (i(vmon1p) - i(vmon1n)))
+  setplot const
+  print gain_th gain_vi gain_stages gain_stage > gains_$mode
 
   * TRACK AND HOLD NODE
-  noise v(holdp, holdn) vinp dec 30 $&fstart $&fstop
-  let const.th_lsb = onoise_total / gain_th / lsb
+  setplot new
+  noise v(holdp, holdn) vinp dec 30 1e3 1e11 1
+  print all > th_$mode
 
   * V/I AND STAGE 1 TRACKING
-  noise v(xstage1.g2p, xstage1.g2n) vheldp dec 30 $&fstart $&fstop
-  let const.vi_lsb = onoise_total / gain_vi / lsb
+  setplot new
+  noise v(xstage1.g2p, xstage1.g2n) vheldp dec 30 1e3 1e11 1
+  print all > vi_$mode
 
   * STAGE 1 HOLDING, SAMPLED BY STAGE 2
-  * 1.64 covers stages 2 to 14.
   alter vtrack1 dc = 0
-  noise v(xstage2.g2p, xstage2.g2n) vheldp dec 30 $&fstart $&fstop
-  let const.stages_lsb = 1.64 * onoise_total / gain_stages / lsb
+  setplot new
+  noise v(xstage2.g2p, xstage2.g2n) vheldp dec 30 1e3 1e11 1
+  print all > stages_$mode
   alter vtrack1 dc = $&supply
-
-  setplot const
-  let total_lsb = sqrt(th_lsb^2 + vi_lsb^2 + stages_lsb^2)
-  echo speed $fast: stage 1 current gain $&gain1, gains to the hold gates $&gain_th $&gain_vi $&gain_stages
-  if $fast > 0
-    echo noise_th_lsb = $&th_lsb
-    echo noise_vi_lsb = $&vi_lsb
-    echo noise_stages_lsb = $&stages_lsb
-    echo noise_lsb = $&total_lsb
-  else
-    echo noise_th_lowpower_lsb = $&th_lsb
-    echo noise_vi_lowpower_lsb = $&vi_lsb
-    echo noise_stages_lowpower_lsb = $&stages_lsb
-    echo noise_lowpower_lsb = $&total_lsb
-  end
 end
 .endc
 .end

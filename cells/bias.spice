@@ -2,6 +2,9 @@
 
 * REFERENCE DIODE
 XMref iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA a unit from the 10 uA iref
+* The reference diode's noise reaches every stage at 4.5 times its current, and the steered
+* reference sinks turn its part on vnb into a differential error, so iref and vnb carry large capacitors.
+XCref iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2  $ 1.8 pF
 
 * MASTER CURRENT
 XMlow vpb iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 9 uA, always on; 8 units, because its vds of 0.9 V gives each 12% more than the diode
@@ -19,7 +22,7 @@ XPnb pnx vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0
 XPnbc vnb vpc pnx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnbc vnb vnc nbx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the reference step cascode
 XMnb nbx vnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same unit as the stage mirrors
-XCnb vnb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1  $ holds vnb against kickback
+XCnb vnb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2  $ 1.8 pF, sets the sinks' share of bias noise and holds vnb against kickback
 
 * NMOS CASCODE GATE
 XPnc vnc vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 9 uA
