@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 RUNS ?= build/signoff/slice
 
-.PHONY: all deps netlist test signoff slice sim plots clean
+.PHONY: all deps netlist test signoff slice sim plots crossed clean
 
 all: netlist test
 
@@ -30,9 +30,41 @@ sim: deps netlist
 signoff: deps netlist
 	$(SIGNOFF) run signoff/slice.toml
 
+# each block's shortest bench at the crossings of the supply, temperature and process ranges
+CROSSED = ss_highv_cold,ss_highv_hot,ff_lowv_cold,ff_lowv_hot,ss_passives_low_cold,ss_passives_low_hot,ff_passives_high_cold,ff_passives_high_hot,tt_cold,tt_hot,sf_lowv_hot,fs_lowv_cold,sf_highv_cold,fs_highv_hot
+crossed: deps netlist
+	$(SIGNOFF) sim benches/crossed_corners.toml frontend_ac stage_gain stage_settle --corner $(CROSSED) --samples 0 --out build/crossed
+
 plots: deps
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/plots.py $(RUNS)
+
+# DRAWN STAGE AND COMPARATOR
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN = stage comparator
+
+.PHONY: layout extracted layout_images
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# Magic's netlists, merged to one instance for each set of parallel units
+extracted: layout
+	$(SIGNOFF) extract -D extracted= signoff/stage.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+		$(PYTHON) tools/merge_extracted.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice \
+			cells/$$cell.spice || exit 1; \
+	done
+
+layout_images: layout
+	for cell in $(DRAWN); do \
+		klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/img/$${cell}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

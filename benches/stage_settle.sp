@@ -2,6 +2,10 @@ stage_settle: settling of the largest residue steps into the load stage, both sp
 * The clock runs at half rate so that each tracking window of the load ends fully settled,
 * and the settling time is read against that end value.
 .param fast=1 tclk=62.5n ib=45u
+* The drawn stage's configuration lists only the stage and comparator, so the deck brings
+* the bias and clock cells itself; where they are listed cells, signoff uses its own copies.
+.include cells/bias.spice
+.include cells/clock_phases.spice
 .include benches/stage_fixture.inc
 
 * DRIVER INPUT

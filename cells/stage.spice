@@ -6,11 +6,15 @@ XM1n dm1n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=
 XMc1p inp vnc dm1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds M1 at the vds of M2
 XMc1n inn vnc dm1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* HOLD SWITCHES AND CAPACITORS
+* HOLD SWITCHES
+* The gates on g2p and g2n, the comparator's long copies among them, give all the hold
+* capacitance that settling at ss_hot allows, so there is no separate capacitor.
 XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ about 1.3 kohm, 0.4 ns with the hold gate
 XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1  $ 0.1 pF, about 0.28 pF with the gates: settling at ss_hot before noise
-XChn g2n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
+XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half-size dummy takes back the switch's charge
+XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the two dummies
+XIn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * HELD MIRRORS, OUTPUTS CROSSED
 XM2p dm2p g2p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units against 5, gain 1.6
@@ -27,10 +31,10 @@ XPd dpd gcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.
 XPdc gcm vpc dpd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the vds of the output units
 
 * COMPARATOR COPIES
-XMsp dsp g2p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit, 9 uA at I_B
-XMsn dsn g2n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMscp sensep vnc dsp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps latch kickback off the hold gate
-XMscn sensen vnc dsn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp dsp g2p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 24 um2 for 1.2 mV of offset, long so it draws only 12 uA
+XMsn dsn g2n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMscp sensep vnc dsp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps latch kickback off the hold gate
+XMscn sensen vnc dsn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SOURCES
 XPfp spp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fixed 1.4 I_B

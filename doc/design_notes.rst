@@ -71,6 +71,74 @@ Gain fits spoiled by levels outside the stage's range
    never changes gives its gain from the slope alone and its threshold as
    beyond the widest level.
 
+V/I pair out of saturation at ff_hot
+   frontend_ac at ff_hot gave a pair margin of -93 mV at the -250 mV held
+   peak (and -10 mV in low power), because the pair's threshold is low there
+   against stage 1's input diode. Tying the pair's wells to vdd alone cured
+   ff_hot (+51 mV) but left 16 mV of tail margin at ss_cold. The pair is now
+   in wells on vdd and grew from w=4 l=0.5 m=4 to w=4 l=0.75 m=24. The body
+   effect raises the pair's threshold most where its source sits lowest, at
+   ff_hot, and the longer channel raises it further; the width gives the
+   tails back the overdrive that the body effect took. The least margins
+   over the four corners and both speeds are now 95 mV for the pair (ff_hot,
+   fast) and 62 mV for the tails (ss_cold, fast), held by the project rows
+   vi_pair_margin and vi_tail_margin. The fast degeneration grew from 4.3 to
+   5.1 kohm a half and the low-power resistor fell from 40 to 38 kohm, which
+   hold Gm at 150.5 uS fast and 36.4 uS in low power at tt. Track bandwidth
+   falls to 891 MHz at ss_cold and 1154 MHz at tt, because the pair's gates
+   load the hold capacitor. Runs: ``signoff sim signoff/slice.toml
+   frontend_ac`` at the four corners. The pair margin at ff_hot falls one
+   for one with stage 1's input diode voltage.
+
+   .. list-table:: Pair sizes tried, fast mode, least over the four corners
+      :header-rows: 1
+
+      * - Pair
+        - Pair margin (mV)
+        - Tail margin (mV)
+        - Bandwidth ss_cold / tt (MHz)
+      * - l=0.5 m=4, wells on the sources
+        - -92.8
+        - 78.1
+        - 1622 / 2180
+      * - l=0.5 m=4, wells on vdd
+        - 50.7
+        - 16.0
+        - 1596 / 2168
+      * - l=0.35 m=8
+        - -49.6
+        - 158.8
+        - 1571 / 2130
+      * - l=0.75 m=16
+        - 97.9
+        - 43.9
+        - 1043 / 1360
+      * - l=0.75 m=24
+        - 92.2
+        - 65.2
+        - 884 / 1143
+      * - l=1 m=24
+        - 114.2
+        - 38.9
+        - 735 / 943
+
+Noise sum of stages 2 to 14
+   frontend_noise scaled the rms noise at stage 2's hold gate by 1.64,
+   which is the sum of the noise powers, not of the rms values. The sum is
+   now made in ``meas.noise`` with the stage gain that the same run
+   measures (1.589 at ss_hot): a power factor of 1.656 and an rms factor of
+   1.287. At ss_hot the row then read 0.527 LSB, not 0.592.
+
+Bias line noise
+   The stages term held 0.098 LSB from the bias generator at ss_hot, from
+   the I_ref diode (through vpb and the master mirror) and the vnb diode
+   (through the steered reference sinks, which make it differential).
+   1.8 pF on each of the two diode nodes takes it to 0.062 LSB. A series
+   resistor ahead of the capacitor adds nothing, because a filtered gate
+   keeps about kT/C of its capacitor, and filtering only one of the two
+   nodes moves the noise to the other path (frontend_noise at ss_hot, with
+   3.6 pF and 100 kohm variants).
+
 Bit margins of standing bits
    slice_lowpower's eight DC inputs leave most bits unchanged from one
    conversion to the next, so their setup and hold margins are undefined and
@@ -155,13 +223,6 @@ Input-referred noise above the row
    budget, reaching 0.4 LSB at the settling limit takes about 1.4 times the
    current, which the 10 mW row leaves no room for. The row stands in the
    pending list.
-
-V/I pair out of saturation at ff_hot
-   frontend_ac at ff_hot gives a pair margin of -93 mV at the -250 mV peak:
-   the pair's threshold is low there against stage 1's input diode.
-   Tying the pair's wells to vdd cures ff_hot but leaves 3.5 mV of tail margin
-   at ss_cold. No row holds this figure; it moves the V/I's third-order term,
-   which the calibration takes from the front-end characterisation.
 
 Changes to the architecture's numbers
 -------------------------------------

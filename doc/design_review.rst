@@ -6,7 +6,10 @@ specification and the plan, and were asked to break it with worked cases. A
 second reading of the plan and the specification added five more cases. Each
 finding below keeps its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. The second reading's cases are
-numbered 10 to 14.
+numbered 10 to 14. The first landing's figures were then reviewed (cases 15
+to 19), and the revision of the architecture that followed was reviewed by a
+reader who had no part in it (cases 20 to 23, findings 10 to 13 of that
+review).
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +128,13 @@ numbered 10 to 14.
        stage offset and gain under mismatch").
      - The project's row ``comparator_threshold`` holds ``threshold_pct``
        within 12.5% of the stage range at every corner and sample.
+   * - 15
+     - ngspice's m does not set the kit's mult, so a device of five units drew
+       one unit's mismatch (sigma(vth) 3.97 mV against 1.78 mV for m=5 on
+       w=2 l=1 units at tt).
+     - serious
+     - Every multi-unit MOSFET is written ``m=N mult=N``.
+     - ``tests/test_device_units.py`` fails on any MOSFET in cells/ or
+       benches/ whose mult differs from its m; stage_gain's 10 samples at
+       tt before and after the change are in the design notes ("Mismatch
+       drawn for one unit of a multi-unit device").

@@ -1,0 +1,6 @@
+* cell, extracted by Magic
+.subckt cell vss in out
+X0 out in vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+X1 out in vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1
+Cw0 in vss 1.5e-15
+.ends cell
