@@ -32,8 +32,9 @@ signoff: deps netlist
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 CROSSED = ss_highv_cold,ss_highv_hot,ff_lowv_cold,ff_lowv_hot,ss_passives_low_cold,ss_passives_low_hot,ff_passives_high_cold,ff_passives_high_hot,tt_cold,tt_hot,sf_lowv_hot,fs_lowv_cold,sf_highv_cold,fs_highv_hot
+CROSSED_FLAGS ?=
 crossed: deps netlist
-	$(SIGNOFF) sim benches/crossed_corners.toml frontend_ac stage_gain stage_settle --corner $(CROSSED) --samples 0 --out build/crossed
+	$(SIGNOFF) sim benches/crossed_corners.toml frontend_ac stage_gain stage_settle --corner $(CROSSED) --samples 0 -j 3 $(CROSSED_FLAGS) --out build/crossed
 
 plots: deps
 	$(PYTHON) -m pip install -q matplotlib
@@ -60,6 +61,7 @@ extracted: layout
 		$(PYTHON) tools/merge_extracted.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice \
 			cells/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) tools/device_units.py $(DRAWN:%=build/extracted/merged/%.spice)
 
 layout_images: layout
 	for cell in $(DRAWN); do \

@@ -33,6 +33,7 @@ XTp term_p term_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=
 XTn term_n term_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
+* Clock and bias lines only: the stages abut, and their residue nets are the drawn cells' own.
 Cw1 track_odd 0 100f
 Cw2 track_even 0 100f
 Cw3 latch_odd 0 100f
@@ -41,7 +42,3 @@ Cw5 vpb 0 100f
 Cw6 vpc 0 100f
 Cw7 vnb 0 100f
 Cw8 vnc 0 100f
-Cw9 dut_inp 0 3f
-Cw10 dut_inn 0 3f
-Cw11 load_inp 0 3f
-Cw12 load_inn 0 3f

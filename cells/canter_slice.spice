@@ -1,4 +1,5 @@
 * canter_slice top level, written by tools/top_netlist.py: blocks and estimated wire loads only
+* The stages abut, so the residue nets between them are the drawn cells' own wiring.
 .subckt canter_slice vdd vss vinp vinn clk iref speed b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 resp resn
 
 * CLOCKS AND BIAS
@@ -79,46 +80,18 @@ Cw_vpc vpc vss 100f
 Cw_vnb vnb vss 100f
 Cw_vnc vnc vss 100f
 Cw_speed speed vss 100f
-Cw_r1p r1p vss 3f
-Cw_r1n r1n vss 3f
 Cw_b13 b13 vss 3f
-Cw_r2p r2p vss 3f
-Cw_r2n r2n vss 3f
 Cw_b12 b12 vss 3f
-Cw_r3p r3p vss 3f
-Cw_r3n r3n vss 3f
 Cw_b11 b11 vss 3f
-Cw_r4p r4p vss 3f
-Cw_r4n r4n vss 3f
 Cw_b10 b10 vss 3f
-Cw_r5p r5p vss 3f
-Cw_r5n r5n vss 3f
 Cw_b9 b9 vss 3f
-Cw_r6p r6p vss 3f
-Cw_r6n r6n vss 3f
 Cw_b8 b8 vss 3f
-Cw_r7p r7p vss 3f
-Cw_r7n r7n vss 3f
 Cw_b7 b7 vss 3f
-Cw_r8p r8p vss 3f
-Cw_r8n r8n vss 3f
 Cw_b6 b6 vss 3f
-Cw_r9p r9p vss 3f
-Cw_r9n r9n vss 3f
 Cw_b5 b5 vss 3f
-Cw_r10p r10p vss 3f
-Cw_r10n r10n vss 3f
 Cw_b4 b4 vss 3f
-Cw_r11p r11p vss 3f
-Cw_r11n r11n vss 3f
 Cw_b3 b3 vss 3f
-Cw_r12p r12p vss 3f
-Cw_r12n r12n vss 3f
 Cw_b2 b2 vss 3f
-Cw_r13p r13p vss 3f
-Cw_r13n r13n vss 3f
 Cw_b1 b1 vss 3f
-Cw_r14p r14p vss 3f
-Cw_r14n r14n vss 3f
 Cw_b0 b0 vss 3f
 .ends canter_slice

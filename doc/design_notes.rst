@@ -139,6 +139,52 @@ Bias line noise
    nodes moves the noise to the other path (frontend_noise at ss_hot, with
    3.6 pF and 100 kohm variants).
 
+Comparator offset under mismatch
+   The first comparator compared one-unit copies of the held currents (9 uA
+   a side) in a latch of four minimum devices (sigma(vth) about 21 mV
+   each), and its own offset set the threshold. With mult in place, 10
+   samples of stage_gain at tt put the threshold at 5.9% to 60.6% of the
+   range in fast mode and 38.6% to 92.8% in low power. A first attempt, a
+   latch with a PMOS input pair straight on the hold gates, removed the
+   copies, but its tail jumps by about 1 V when it fires and its input pair
+   coupled that onto the hold gates (gain 1.714, settling 25 ns, overshoot
+   14% at tt), so it was reverted.
+
+   The comparator is now a StrongARM latch on two resistor-loaded sense
+   nodes. The comparator copies are four long units a side (w=2 l=3,
+   24 um2, 12 uA at I_B), and their drains drop about 0.45 V across
+   38 kohm of res_high_po, so the latch sees the hold-gate difference with a
+   gain of about 4 in fast mode and 2 in low power, and its own offset
+   (8 um2 input devices) is divided by that. The copies' cascodes keep the
+   latch's kick off the hold gates. The hold MIM capacitors were removed to
+   pay for the copies' gate area, so the hold-gate capacitance and its kT/C
+   stay about where they were.
+
+   The gain ahead of the latch trades against settling. With 45 kohm the
+   sense nodes sat at 0.89 V at ss_hot, the latch decided up to 2 ns after
+   its enable, and its kick pulled a sense node to 0.42 V, where the copy's
+   cascode left saturation and put up to 0.9 mV onto the hold gates:
+   settling_fast rose from 12.6 to 13.8 ns. A wider latch pair and tail
+   (w=8) gave 22.8 ns and an LVT pair 16.6 ns for the same reason. 38 kohm
+   with a w=4 l=1 pair gives 13.2 ns on the schematic at ss_hot.
+
+   stage_gain over 10 samples at the four corners, on the schematics, puts
+   every threshold within 11.7% of the range (low power, ff_hot, sample 6)
+   and fast mode within 6.8%. The 11.7% is the middle of a bracket between
+   levels about 6% apart; the same sample rerun with 2% steps gives 8.1% to
+   8.8%. The low-power spread is set by the input diodes: their 2.6 mV
+   between the hold gates is about 4% of I_R at the low-power gm, against a
+   budget of 3.5% for all sources. Switched degeneration of M1, M2 and the
+   copies in low power is the lever left if the margin must grow.
+
+Residue gain centred with a dummy switch
+   The switch's channel charge and the mirrors' vds left M2 short of 8/5 of
+   M1: 1.556 in fast mode and 1.541 in low power at tt. A half-size dummy
+   (w=0.42) on each hold gate, driven by a local inverter of track, takes
+   back the switch's charge. The gain at tt is now 1.5905 and 1.5900, and
+   over 10 samples at four corners it spans 1.589 to 1.630 with sigma at
+   most 0.013 (stage_gain, schematics).
+
 Bit margins of standing bits
    slice_lowpower's eight DC inputs leave most bits unchanged from one
    conversion to the next, so their setup and hold margins are undefined and
@@ -187,55 +233,55 @@ Mismatch drawn for one unit of a multi-unit device
 Open
 ----
 
-Comparator threshold, stage offset and gain under mismatch
-   The first full sign-off run gave no figure for 24 of the 40 mismatch
-   samples of stage_gain: in those the decision did not change sign within
-   the stage's range. The comparator compares one-unit copies of the held
-   currents (9 uA a side), whose own mismatch and that of the latch devices
-   are large against the copies' difference of r/5. A 16-sample Monte Carlo
-   run of one stage at tt showed the rest: the two 5-unit input diodes differ
-   by 6 mV rms in gate voltage (2.7 uA, 6% of the stage range, in fast mode),
-   and the stage's output offset is 7.5 uA rms. The kit's mismatch on the
-   2 um2 mirror units is the cause, so the fix is a resize of the mirrors with
-   the hold capacitor traded for their gate area, and a comparator that
-   senses the hold-gate voltages through an isolating preamplifier.
-
-   One attempt is recorded. A latch with a PMOS input pair straight on the
-   hold gates (no preamplifier) removed the copies, but its tail node jumps
-   by about 1 V when it fires and its 4 um2 input pair couples that onto the
-   0.27 pF hold gates. stage_gain and stage_settle at tt then read a gain of
-   1.714, a settling time of 25 ns and an overshoot of 14%, against 1.567,
-   11.6 ns and 0.4% with the current comparator, so that comparator was put
-   back. The rows residue_gain and comparator_threshold stand in the pending
-   list.
-
 Input-referred noise above the row
-   With the 0.2 pF hold capacitor frontend_noise read 0.50 LSB at tt and at
-   ss_hot against 0.4 LSB; with the 0.1 pF capacitor that settling needs it
-   reads 0.59 LSB at tt and ss_hot and 0.72 LSB at ff_hot. Stage 1's input
-   diode and hold switch make about 80% of the V/I-and-stage-1 part. In the
-   stage part, a per-device .noise breakdown at ss_hot puts stage 2's diodes
-   and switches first (about a quarter of the power), then stage 1's two
-   reference sinks, the bias generator's I_ref diode and stage 1's fixed
-   output sources. Noise and settling trade through the hold capacitance, and
-   the remaining knobs are a filtered I_ref bias line, quieter reference sinks,
-   degenerated output sources and I_B. By the estimate in the architecture's
-   budget, reaching 0.4 LSB at the settling limit takes about 1.4 times the
-   current, which the 10 mW row leaves no room for. The row stands in the
-   pending list.
+   frontend_noise reads 0.497 LSB at ss_hot against the row's 0.4 (T/H
+   0.106, V/I 0.153, stage 1 0.336, stages 2 to 14 0.316 with the measured
+   gain of 1.589), 0.497 at tt, 0.452 at ss_cold and 0.528 at ff_hot, all
+   estimates from .noise. Three attempts are recorded, each with its
+   per-device breakdown in the run's post.log:
+
+   - The gain from the input to stage 1's hold gate. A wider, longer V/I
+     pair (needed for the headroom fix above) and a shorter degeneration
+     raise Gm, and every 1% of Gm at ss_hot takes about 1% off the stage
+     terms: 0.527 LSB at 144 uS, 0.501 at 150 uS (kept), 0.480 at 157 uS
+     and about 0.46 at 164 uS, where the full-scale current reaches 0.95 of
+     the stage range at ff_hot, past the architecture's 0.92 envelope.
+   - Filtered bias lines. The bias generator's share of the stages term
+     fell from 0.098 to 0.062 LSB with 1.8 pF on the I_ref and vnb diode
+     nodes (0.039 with 3.6 pF on both and on vpb). The total moved from
+     0.511 to 0.501 LSB.
+   - The comparator's copies in place of the hold MIM capacitors, with the
+     hold-gate capacitance kept, which left the noise at 0.497 LSB.
+
+   What remains is set by stage devices: stage 1's M1 (0.175 LSB a side)
+   and hold switch (0.156 a side), and in stage 2's sample its M1 and
+   switch, stage 1's reference sinks (0.077 each) and fixed output sources.
+   A switched-current cell samples about gamma kT/C on its hold gate, and
+   that reaches the input as gm times that voltage, so at a fixed settling
+   time the noise power grows with M1's gm per unit of signal current. The
+   lever left is M1 and M2 at a lower gm/I, which raises their V_GS by about
+   0.2 V in every stage. That takes the switch's overdrive at ss_cold (140 to
+   209 mV over the mismatch samples) to about zero unless the switch is made
+   complementary or bootstrapped first, and moves stage 1's input, against
+   which the V/I pair margin at ff_hot (95 mV) falls one for one. Neither
+   has been built yet, so the row stands in the pending list with its best
+   figure.
 
 Changes to the architecture's numbers
 -------------------------------------
 
 - Stage 1's input node is the gate of an LVT diode of 5 units of 2/1 um at
-  45 uA; frontend_ac's pair margin (85 mV at tt, -93 mV at ff_hot) is read
+  45 uA; frontend_ac's pair margin (95 mV at ff_hot, the least) is read
   against it.
 - The stage's output sources are plain LVT units of 2/1 um, 9 uA each, not
   degenerated sources. This costs noise (see above).
-- The residue gain before calibration is 1.556 in fast mode and 1.541 in low
-  power (stage_gain at tt), not 1.600: the switch's charge and the mirrors'
-  vds leave M2 a little short of 8/5 of M1.
-- I_ref is 39.0 uA, 0.87 I_B (stage_gain at tt).
-- The hold gate is about 0.28 pF (0.1 pF of it the capacitor), not 0.3 pF.
-- The comparator compares current copies of the two hold gates, as in the
-  architecture, but its steering outputs come in both polarities (see above).
+- The residue gain before calibration is 1.5905 in fast mode and 1.5900 in
+  low power (stage_gain at tt, schematics), with a dummy on each hold switch.
+- I_ref is about 0.79 I_B (35.6 uA fast, 9.5 uA low power, stage_gain at tt).
+- The hold gate is about 0.28 pF of gate capacitance alone, with no MIM
+  capacitor: the comparator's long copies take its place.
+- The comparator senses drain-voltage copies of the two hold gates with a
+  StrongARM latch, and its steering outputs come in both polarities so that
+  I_ref splits equally while a stage tracks.
+- The V/I pair sits in wells tied to vdd, w=4 l=0.75 m=24, with Gm 150.5 uS
+  at tt; the bias generator has 1.8 pF filters on its I_ref and vnb diodes.

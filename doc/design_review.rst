@@ -55,9 +55,11 @@ review).
      - The V/I pair and tails have no headroom with the standard PMOS
        threshold.
      - serious
-     - LVT pair in wells tied to the sources.
+     - LVT pair (in wells tied to vdd since case 19).
      - frontend_ac prints ``pair_margin_mv`` and ``tail_margin_mv`` with a
-       +-250 mV held input.
+       +-250 mV held input, in both speeds; the project rows
+       ``vi_pair_margin`` and ``vi_tail_margin`` hold them at or above zero
+       at every corner.
    * - 6
      - Stage-only weights clip the sine at ff_hot, where the V/I's gain is 10%
        high.
@@ -138,3 +140,74 @@ review).
        benches/ whose mult differs from its m; stage_gain's 10 samples at
        tt before and after the change are in the design notes ("Mismatch
        drawn for one unit of a multi-unit device").
+   * - 16
+     - frontend_noise scaled the rms noise of stages 2 to 14 by 1.64, the
+       sum of their noise powers, in place of its square root (0.59 LSB
+       printed for 0.53 at ss_hot).
+     - moderate
+     - The sum is made in ``meas.noise`` as a power factor, with the stage
+       gain that the same run measures.
+     - ``tests/test_noise.py`` checks known sums at gains of 1.5 and 1.6 and
+       the rms-for-power slip; frontend_noise prints ``noise_stage_gain``.
+   * - 17
+     - In low power a threshold sigma of 3.5% of I_R is about 2.0 mV between
+       the hold gates, and the one-unit copies and minimum latch gave
+       thresholds up to 93% of the range.
+     - serious
+     - A StrongARM latch behind resistor-loaded sense nodes fed by long
+       four-unit copies, whose gate area replaces the hold MIM capacitor.
+     - The row ``comparator_threshold`` over 10 samples at every corner in
+       both speeds (stage_gain, extracted cells).
+   * - 18
+     - The residue gain sat at 1.556 and 1.541 at tt, and with mult the
+       low-power samples reached 1.466, close to the row's 1.50.
+     - moderate
+     - A half-size dummy on each hold switch centres the gain at 1.59 in
+       both speeds.
+     - The row ``residue_gain`` over 10 samples at every corner; stage_gain
+       prints ``gain_mode`` and ``gain_lowpower_mode``.
+   * - 19
+     - The V/I pair was 93 mV out of saturation at the -250 mV peak at
+       ff_hot.
+     - serious
+     - Pair wells on vdd and a wider, longer pair (w=4 l=0.75, 24 units).
+     - The project rows ``vi_pair_margin`` and ``vi_tail_margin``
+       (frontend_ac, both speeds, every corner).
+   * - 20
+     - Lowering M1's gm/I for noise raises V_GS by about 0.2 V in all 14
+       stages, which takes the switch's overdrive at ss_cold and the V/I
+       pair's drain margin below zero.
+     - serious
+     - Not taken yet: the switch must first be made complementary or
+       bootstrapped. The noise row stays pending with its best figure
+       (design notes, "Input-referred noise above the row").
+     - stage_gain prints ``switch_overdrive_mv`` at every corner; the rows
+       ``vi_pair_margin`` and ``vi_tail_margin``; frontend_noise prints
+       ``noise_vi_lsb`` and ``noise_stage1_lsb`` apart.
+   * - 21
+     - More diode and comparator area for the low-power threshold costs
+       fast settling, which had about 0.06 pF of slack at ss_hot.
+     - serious
+     - The comparator's copies take the place of the hold MIM capacitor, so
+       the hold gate keeps its capacitance; the latch sees the copies
+       through a resistor gain.
+     - settling_fast at ss_hot on the extracted stage and comparator
+       (signoff/stage.toml and signoff/slice.toml); the threshold and gain
+       rows over 10 samples at four corners in both speeds.
+   * - 22
+     - Magic keeps every drawn unit as a device, about 24 more a stage,
+       which would take the whole-slice run past its time limit; merging
+       units with m alone loses mult.
+     - moderate
+     - Each drawn cell signs off on a netlist merged from Magic's by
+       ``tools/merge_extracted.py``, built in CI, with equal m and mult.
+     - ``tests/test_merge_extracted.py``; ``make extracted`` runs
+       ``tools/device_units.py`` on the merged netlists; CI prints each
+       bench's wall time and MOSFET count (``tools/bench_times.py``).
+   * - 23
+     - The stages-2-to-14 sum assumed a gain of 1.6; at 1.50 the rms factor
+       is 5% larger.
+     - moderate
+     - The sum uses the gain that frontend_noise measures at the same corner.
+     - frontend_noise prints ``noise_stage_gain``; ``tests/test_noise.py``
+       checks gains of 1.5 and 1.6.

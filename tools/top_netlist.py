@@ -4,13 +4,13 @@ import sys
 STAGES = 14
 CLOCK_WIRE_FF = 100      # 1 mm at 0.1 fF/um
 BIAS_WIRE_FF = 100       # 1 mm at 0.1 fF/um
-STAGE_WIRE_FF = 3        # 30 um at 0.1 fF/um
 BIT_WIRE_FF = 3
 
 
 def lines():
     bits = " ".join(f"b{STAGES - k}" for k in range(1, STAGES + 1))
     yield "* canter_slice top level, written by tools/top_netlist.py: blocks and estimated wire loads only"
+    yield "* The stages abut, so the residue nets between them are the drawn cells' own wiring."
     yield f".subckt canter_slice vdd vss vinp vinn clk iref speed {bits} resp resn"
     yield ""
     yield "* CLOCKS AND BIAS"
@@ -43,8 +43,6 @@ def lines():
     for net in ("vpb", "vpc", "vnb", "vnc", "speed"):
         yield f"Cw_{net} {net} vss {BIAS_WIRE_FF}f"
     for k in range(1, STAGES + 1):
-        for side in "pn":
-            yield f"Cw_r{k}{side} r{k}{side} vss {STAGE_WIRE_FF}f"
         yield f"Cw_b{STAGES - k} b{STAGES - k} vss {BIT_WIRE_FF}f"
     yield ".ends canter_slice"
 
