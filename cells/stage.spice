@@ -9,10 +9,10 @@ XMc1n inn vnc dm1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 
 * HOLD SWITCHES
 * The gates on g2p and g2n, the comparator's long copies among them, give all the hold
 * capacitance that settling at ss_hot allows, so there is no separate capacitor.
-XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ about 1.3 kohm, 0.4 ns with the hold gate
-XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half-size dummy takes back the switch's charge
-XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ about 0.9 kohm, sized for the drawn hold-gate wiring
+XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84  $ half-size dummy takes back the switch's charge
+XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
 XIp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the two dummies
 XIn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

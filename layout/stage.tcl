@@ -18,8 +18,8 @@ set pcascode_w 4
 set pcascode_l 0.5
 set pcascode_units 15       ;# Pc of each side
 set sink_units 2            ;# each half of I_ref
-set switch_w 0.84
-set dummy_switch_w 0.42     ;# charge-injection dummies on the hold gates
+set switch_w 1.26
+set dummy_switch_w 0.63     ;# charge-injection dummies on the hold gates
 set steer_w 1
 set switch_l 0.15
 set inverter_nw 0.5         ;# trackb inverter
