@@ -20,20 +20,21 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # the whole slice at one corner: its ENOB, power and the other slice figures
-slice: deps netlist
+slice: deps netlist extracted
 	$(SIGNOFF) sim signoff/slice.toml slice_sine --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=stage_gain
-sim: deps netlist
+sim: deps netlist extracted
 	$(SIGNOFF) sim signoff/slice.toml $(BENCH) --corner $(CORNER)
 
-signoff: deps netlist
+signoff: deps netlist extracted
 	$(SIGNOFF) run signoff/slice.toml
+	$(SIGNOFF) run signoff/stage.toml
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 CROSSED = ss_highv_cold,ss_highv_hot,ff_lowv_cold,ff_lowv_hot,ss_passives_low_cold,ss_passives_low_hot,ff_passives_high_cold,ff_passives_high_hot,tt_cold,tt_hot,sf_lowv_hot,fs_lowv_cold,sf_highv_cold,fs_highv_hot
 CROSSED_FLAGS ?=
-crossed: deps netlist
+crossed: deps netlist extracted
 	$(SIGNOFF) sim benches/crossed_corners.toml frontend_ac stage_gain stage_settle --corner $(CROSSED) --samples 0 -j 3 $(CROSSED_FLAGS) --out build/crossed
 
 plots: deps
