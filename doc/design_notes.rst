@@ -185,6 +185,28 @@ Residue gain centred with a dummy switch
    over 10 samples at four corners it spans 1.589 to 1.630 with sigma at
    most 0.013 (stage_gain, schematics).
 
+Drawn stage too slow at ss_hot
+   The first cut of the drawn stage (every unit from the kit's generators in
+   hand-placed rows, straight m1, m2 and m3 wiring) read 23.7 ns at tt
+   against 9.1 ns on the schematic, with 92 fF of wiring on outp and 11.4 fF
+   between the input-diode gate and the hold gate, which would also feed the
+   next sample into the held gate. Columns beside each net's pins, cascode
+   rows grouped by side and mirrored drain to drain, the hold switches turned
+   so that they land on their tracks, a vss track shielding the hold-gate
+   tracks from the diode-gate tracks, narrower wires and a three-row
+   comparator took the coupling to 0.4 to 1.2 fF and the wiring to about
+   22 fF on each diode and hold node and 13 to 16 fF on each latch node.
+   stage_settle on the extracted stage and comparator then read 16.0 ns at
+   ss_hot against 13.2 ns on the schematics: removing the diode and
+   hold-gate wiring gave back 1.4 ns, the latch nodes' 0.9 ns, and a
+   comparator tail of twice the width gave nothing. The hold switches were
+   widened from 0.84 to 1.26 um (about 0.9 kohm), with the charge dummies
+   kept at half the switch, and the extracted pair now settles in 13.7 ns at
+   ss_hot (``signoff run signoff/stage.toml``: 10.1, 12.2, 13.7 and 11.0 ns
+   at tt, ss_cold, ss_hot and ff_hot). Smaller comparator copies gave
+   13.4 ns more but were not kept, because they cost threshold margin and
+   noise.
+
 Bit margins of standing bits
    slice_lowpower's eight DC inputs leave most bits unchanged from one
    conversion to the next, so their setup and hold margins are undefined and
@@ -233,11 +255,180 @@ Mismatch drawn for one unit of a multi-unit device
 Open
 ----
 
+Extracted comparator off centre in low power
+   On the extracted stage and comparator, stage_gain's low-power thresholds
+   all sit 4% to 23% of the range above centre (ff_hot, 10 samples: 7
+   outside 12.5%; tt: 1 of 10), while fast mode stays within 9.8% and the
+   schematics put the thresholds on both sides of zero. One cell extracted
+   with the other on its schematic shows the two pulling in opposite
+   directions: the extracted comparator alone gives about +33%, the
+   extracted stage alone -10% to -26% (ff_hot, samples 1 and 2). At low
+   power 1% of the range is about 1.1 mV between the sense nodes, so a few
+   tens of millivolts of dynamic imbalance during the evaluation explain it.
+   The extracted sense nodes are unbalanced in both cells (in the stage
+   sensep 3.2 fF against sensen 4.3 fF; in the comparator a steering net
+   beside sensen with nothing opposite on sensep, and unequal coupling to
+   the pair drains). Three other comparator arrangements moved the
+   low-power threshold to 11.8% to 48.5% at tt. The fix is to balance both
+   layouts together to a fraction of a femtofarad, and to make the
+   low-power decision less sensitive (a larger sense signal in that mode,
+   or buffering d, db and the steering nets away from the sense nodes). The
+   row stands in the pending list.
+
+Extracted residue linearity
+   stage_residue on the extracted cells reads 0.53 to 0.62 %FS against
+   0.1, and 0.035 to 0.046 %FS on the schematics. Most of it is the first
+   held level of the record, the lowest, which follows the large step from
+   the parking level and sits 0.55 uA off the line; without it the figure is
+   0.025 %FS at ss_hot and 0.23 %FS at ff_hot. Neither part has been traced
+   yet, and the row stands in the pending list.
+
+Crossed corners
+   Beyond the four locked corners, ``make crossed`` runs each block's
+   shortest bench (frontend_ac for the track/hold, V/I and bias; stage_gain
+   and stage_settle for the stage, comparator and clock phases) once, without
+   mismatch, at fourteen crossings of the specification's ranges
+   (``benches/crossed_corners.toml``): ss at 1.89 V, ff at 1.71 V, each at
+   0 and 85 C; ss with passives low and ff with passives high at both
+   temperatures; tt at 0 and 85 C; and the skewed processes sf and fs at both
+   supply and temperature ends. The figures below come from that run, on
+   the extracted stage and comparator and the schematics of the other
+   blocks. The threshold column is the largest of both speeds without
+   mismatch.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Bandwidth (MHz)
+        - Pair / tail margin (mV)
+        - Gain fast / low power
+        - Threshold (%)
+        - Switch overdrive (mV)
+        - Settling fast / low power (ns)
+      * - ss_highv_cold
+        - 1166
+        - 347 / 200
+        - 1.594 / 1.595
+        - 7.0
+        - 358
+        - 10.1 / 43.7
+      * - ss_highv_hot
+        - 893
+        - 217 / 252
+        - 1.593 / 1.595
+        - 5.8
+        - 459
+        - 11.9 / 40.1
+      * - ff_lowv_cold
+        - 1346
+        - 203 / 173
+        - 1.590 / 1.592
+        - 11.5
+        - 339
+        - 9.4 / 43.2
+      * - ff_lowv_hot
+        - 1040
+        - 73 / 222
+        - 1.588 / 1.591
+        - 9.8
+        - 446
+        - 10.7 / 43.0
+      * - ss_passives_low_cold
+        - 986
+        - 318 / 70
+        - 1.593 / 1.594
+        - 10.6
+        - 180
+        - 11.6 / 49.0
+      * - ss_passives_low_hot
+        - 761
+        - 187 / 120
+        - 1.592 / 1.594
+        - 8.8
+        - 281
+        - 13.2 / 46.3
+      * - ff_passives_high_cold
+        - 1511
+        - 232 / 308
+        - 1.592 / 1.593
+        - 7.6
+        - 516
+        - 9.7 / 37.9
+      * - ff_passives_high_hot
+        - 1174
+        - 102 / 358
+        - 1.590 / 1.592
+        - 6.6
+        - 624
+        - 11.3 / 36.6
+      * - tt_cold
+        - 1263
+        - 276 / 188
+        - 1.592 / 1.594
+        - 6.1
+        - 346
+        - 9.7 / 43.5
+      * - tt_hot
+        - 973
+        - 145 / 239
+        - 1.591 / 1.593
+        - 4.9
+        - 450
+        - 11.3 / 42.5
+      * - sf_lowv_hot
+        - 932
+        - 299 / 85
+        - 1.592 / 1.593
+        - 8.3
+        - 469
+        - 11.6 / 44.2
+      * - fs_lowv_cold
+        - 979
+        - 95 / 201
+        - 1.590 / 1.593
+        - 5.8
+        - 149
+        - 11.9 / 43.3
+      * - sf_highv_cold
+        - 1501
+        - 453 / 170
+        - 1.593 / 1.595
+        - 6.4
+        - 542
+        - 8.9 / 44.0
+      * - fs_highv_hot
+        - 982
+        - -12 / 389
+        - 1.590 / 1.593
+        - 6.5
+        - 428
+        - 12.0 / 38.6
+
+   Without mismatch the extracted pair's low-power threshold already reaches
+   11.5% of the range at ff_lowv_cold, the systematic shift described
+   under "Extracted comparator off centre in low power". The switch's
+   overdrive is least at fs_lowv_cold (149 mV).
+
+   One row misses there: the V/I pair margin is -12 mV at fs, 1.89 V, 85 C
+   in fast mode (94 mV in low power). The LVT PMOS threshold is lowest at fs
+   and 85 C, and stage 1's input sits about 50 mV higher at fs than at ff.
+   Both V/I margins move with the pair's threshold in opposite directions,
+   so raising it takes from the tails at ss_cold, and more units give that
+   back only by loading the hold capacitor. Twenty-six pair geometries were
+   tried; the best, w=12 l=1.1 m=12, reaches +23 mV there and keeps 37.6 mV
+   of tail margin at ss_cold, but takes the track bandwidth from 892 to
+   559 MHz at ss_cold and from 1155 to 712 MHz at tt (the 1 GHz stretch row).
+   We kept the wider bandwidth, and the case stands in the pending list
+   (``crossed_fs_highv_hot``). A cascode at the V/I outputs would free the
+   pair from stage 1's input voltage and is the fix to build.
+
 Input-referred noise above the row
-   frontend_noise reads 0.497 LSB at ss_hot against the row's 0.4 (T/H
-   0.106, V/I 0.153, stage 1 0.336, stages 2 to 14 0.316 with the measured
-   gain of 1.589), 0.497 at tt, 0.452 at ss_cold and 0.528 at ff_hot, all
-   estimates from .noise. Three attempts are recorded, each with its
+   frontend_noise reads 0.497 LSB at ss_hot against the row's 0.4 on the
+   schematics (T/H 0.106, V/I 0.153, stage 1 0.336, stages 2 to 14 0.316
+   with the measured gain of 1.589), 0.497 at tt, 0.452 at ss_cold and
+   0.528 at ff_hot, all estimates from .noise. With the extracted stage the
+   CI run reads 0.495 LSB at ss_hot. Three attempts are recorded, each with its
    per-device breakdown in the run's post.log:
 
    - The gain from the input to stage 1's hold gate. A wider, longer V/I
@@ -279,7 +470,8 @@ Changes to the architecture's numbers
   low power (stage_gain at tt, schematics), with a dummy on each hold switch.
 - I_ref is about 0.79 I_B (35.6 uA fast, 9.5 uA low power, stage_gain at tt).
 - The hold gate is about 0.28 pF of gate capacitance alone, with no MIM
-  capacitor: the comparator's long copies take its place.
+  capacitor: the comparator's long copies take its place. The hold switch
+  is 1.26 um wide (about 0.9 kohm), to pay for the drawn hold-gate wiring.
 - The comparator senses drain-voltage copies of the two hold gates with a
   StrongARM latch, and its steering outputs come in both polarities so that
   I_ref splits equally while a stage tracks.

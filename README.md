@@ -20,48 +20,59 @@ The approach follows the current-mode pipeline of "A 4 GSample/s 8-bit ADC in
 
 ## Results
 
-Figures at the typical corner (tt, 1.80 V, 27 C) from the schematics on
-transistors, with junction areas and estimated wire loads. Each names the bench
-whose run made it, `signoff sim signoff/slice.toml BENCH --corner tt` on this
-tree. "Schematic" means the hand-written cells, "transistors" the whole slice
-of them in one run. Rows not met yet stand in `signoff/pending`.
+Worst figures over the four corners (tt, ss_cold, ss_hot, ff_hot) and the
+mismatch samples, from one `.ci/run` on a fresh clone of this tree
+(`signoff run signoff/slice.toml` and `signoff run signoff/stage.toml`).
+Every pipeline stage and comparator is simulated from the netlist extracted
+from its drawn layout ("extracted"); the track/hold, V/I, bias and clock
+phases are schematics with estimated wire loads ("schematic"). "Transistors"
+means the whole slice of them in one run. Rows not met stand in
+`signoff/pending`.
 
-| Row | Limit | Figure at tt | From | Run |
+| Row | Limit | Worst figure (corner) | From | Run |
 |---|---|---|---|---|
-| residue_gain | 1.50 to 1.70, every corner and mismatch sample | 1.556 fast, 1.541 low power without mismatch; mismatch samples fall outside (pending) | schematic | stage_gain |
-| residue_linearity | at most 0.1 %FS | 0.027 %FS | schematic | stage_residue |
-| settling_fast | at most 15 ns | 8.8 ns | schematic | stage_settle |
-| settling_lowpower | at most 60 ns | 46.1 ns | schematic | stage_settle |
-| stage_stability | at most 5% overshoot | 0.65% | schematic | stage_settle |
-| track_bandwidth (at ss_cold) | at least 500 MHz | 2180 MHz | schematic | frontend_ac |
-| track_bandwidth_typical (stretch) | at least 1000 MHz | 2180 MHz | schematic | frontend_ac |
-| input_noise (at ss_hot) | at most 0.4 LSB | 0.59 LSB, unmet (pending) | schematic, estimate from .noise | frontend_noise |
-| function_typical | at least 7.0 bit | 7.65 bit | transistors | slice_sine |
-| function (every corner) | at least 7.0 bit | 7.65 bit | transistors | slice_sine |
-| power_fast | at most 10 mW | 7.99 mW | transistors | slice_sine |
-| power_lowpower | at most 3 mW | 2.17 mW | transistors | slice_lowpower |
-| comparator_threshold (project row) | within 12.5% of the stage range, every corner and mismatch sample | 0.39% without mismatch; mismatch samples fall outside (pending) | schematic | stage_gain |
+| residue_gain | 1.50 to 1.70, every corner and 10 samples | 1.549 to 1.622 | extracted | stage_gain |
+| residue_linearity | at most 0.1 %FS | 0.616 %FS (ss_hot), unmet (pending); 0.046 on the schematics | extracted | stage_residue |
+| settling_fast | at most 15 ns | 13.70 ns (ss_hot) | extracted | stage_settle |
+| settling_lowpower | at most 60 ns | 47.4 ns (ss_cold) | extracted | stage_settle |
+| stage_stability | at most 5% overshoot | 0.36% (ss_cold) | extracted | stage_settle |
+| track_bandwidth | at least 500 MHz at ss_cold | 892 MHz | schematic | frontend_ac |
+| track_bandwidth_typical (stretch) | at least 1000 MHz at tt | 1155 MHz | schematic | frontend_ac |
+| input_noise | at most 0.4 LSB at ss_hot | 0.495 LSB, unmet (pending) | schematic front end, extracted stage; estimate from .noise | frontend_noise |
+| function_typical | at least 7.0 bit at tt | 7.50 bit | transistors | slice_sine |
+| function | at least 7.0 bit, every corner | 7.43 bit (ff_hot) | transistors | slice_sine |
+| power_fast | at most 10 mW at tt | 8.89 mW | transistors | slice_sine |
+| power_lowpower | at most 3 mW at tt | 2.49 mW | transistors | slice_lowpower |
+| comparator_threshold (project row) | within 12.5% of the stage range, every corner, 10 samples, both speeds | 18.7% (tt, low power), unmet (pending); 11.7% on the schematics | extracted | stage_gain |
+| lowpower_conversion (project row) | eight DC inputs within 2 LSB at 8 MS/s, every corner | 1.66 LSB (ff_hot) | transistors | slice_lowpower |
+| vi_pair_margin, vi_tail_margin (project rows) | at or above 0 mV, both speeds, every corner | 95 mV (ff_hot), 62 mV (ss_cold) | schematic | frontend_ac |
+| settling_fast, drawn stage alone | at most 15 ns | 13.70 ns (ss_hot) | extracted | stage_settle in signoff/stage.toml |
 | enob, missing_codes, model_agreement | | model not built yet (pending) | model | model_adc, slice_sine |
 | enob_lowpower (stretch) | at least 7.3 bit | model not built yet; a stretch row is only printed | model | model_adc |
 | logic rows | | radix converter not built yet (pending) | | radix_bench, radix_reset, radix_flow |
 
-Other figures of the same runs at tt: the slice's fitted amplitude is
--0.52 dBFS with no code at 0 or 255; every stage's output common mode is
-45.1 uA (12.2 uA at low power); the least setup and hold margins of the bits
-at their capture edges are 14.7 ns and 16.4 ns; eight DC inputs at 8 MS/s
-convert within 0.69 LSB of their values; the stage's common-mode gain is
-0.008 (0.04 at low power) and its switch has 375 mV of overdrive at 1.4 I_B.
-The same whole-slice bench at the other corners gives 7.71 bit at ss_cold,
-7.63 at ss_hot and 7.51 at ff_hot, with 7.1 to 9.0 mW
-(`signoff sim signoff/slice.toml slice_sine --corner ss_cold,ss_hot,ff_hot`).
+The drawn stage and comparator pass DRC (Magic and KLayout) and LVS, and
+take 9320 um2 and 2126 um2 (`signoff/stage.toml` ends `SIGNOFF PASS`).
+
+Other figures of the same run: the sine's fitted amplitude is -0.57 to
+-0.58 dBFS with no code at 0 or 255; every stage's output common mode is
+45.1 uA at tt; the least setup and hold margins of the bits at their capture
+edges are 10.7 ns (ss_cold) and 17.0 ns (ff_hot); power in fast mode is 8.0
+to 10.0 mW over the corners (9.96 mW at ff_hot); the front end's Gm is
+150.5 uS (36.4 uS at low power) at tt. The noise estimate at ss_hot splits
+into 0.106 LSB from the track/hold, 0.164 from the V/I, 0.332 from stage 1
+and 0.311 from stages 2 to 14 (stage gain 1.589).
 
 ![Whole slice at tt](doc/img/slice_sine_tt.png)
 ![Stage residue at tt](doc/img/stage_residue_tt.png)
 ![Largest residue step at tt](doc/img/stage_settle_tt.png)
+![Drawn stage](doc/img/stage_layout.png)
+![Drawn comparator](doc/img/comparator_layout.png)
 
-The plots are drawn by `tools/plots.py` from the tt runs above.
+The plots are drawn by `tools/plots.py` from the tt runs of that CI run, and
+the layouts by `make layout_images` from the built GDS.
 
-The whole-slice run converts a 32-sample coherent sine through all 892
+The whole-slice run converts a 32-sample coherent sine through all 992
 MOSFETs in fast mode. Its ENOB comes from a three-parameter sine fit to
 the calibrated reconstruction before 8-bit rounding, with the ideal rounding
 noise added; the weights come from the bench's own stage and front-end
@@ -76,15 +87,21 @@ On a fresh machine with the tools below, two commands do all the set-up:
 | `make slice` | runs the whole slice at tt and prints its ENOB (`enob`) and power (`power_mw`) with its other figures |
 | `make test` | runs the project's tests (the command that CI runs) |
 
-`make sim BENCH=stage_gain CORNER=ss_hot` runs one bench at one corner, and
-`make signoff` runs the whole sign-off (about 30 minutes on 8 cores).
+`make sim BENCH=stage_gain CORNER=ss_hot` runs one bench at one corner,
+`make signoff` runs the whole sign-off of both configurations (about 45
+minutes on 8 cores), and `make crossed` runs each block's shortest bench at
+fourteen crossings of the supply, temperature and process ranges beyond the
+locked corners (outside CI; results in the design notes).
 
 Tools the project needs:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and
-  only `SIGNOFF PASS` is signed off. Today it ends `SIGNOFF OPEN`: every failing
-  item is in `signoff/pending`.
+  only `SIGNOFF PASS` is signed off. Today `signoff/slice.toml` ends
+  `SIGNOFF OPEN` (every failing item is in `signoff/pending`) and
+  `signoff/stage.toml` ends `SIGNOFF PASS`.
 - ngspice 45 and the SKY130A kit under `$PDK_ROOT`.
+- Magic, netgen and KLayout, for the drawn stage and comparator (`make layout
+  extracted` builds their GDS and merged extracted netlists under `build/`).
 - Python 3 with numpy and pytest (`requirements.txt`, installed by both make
   targets); matplotlib only for `make plots`.
 
@@ -93,30 +110,36 @@ Tools the project needs:
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `canter_slice.spice` is written by `tools/top_netlist.py` |
+| `layout/` | Magic Tcl scripts that draw the stage and the comparator from the kit's device generators |
 | `benches/` | ngspice decks, their shared fixture, and the Python that turns waveforms into figures |
 | `meas/` | the measurements: sine fit and ENOB, reconstruction, stage fits, margins, waveform reader |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements and the clock phases; `tests/faults/` holds planted faults |
+| `signoff/` | the sign-off configurations (`slice.toml`, `stage.toml`), the locked limits and the pending list |
+| `tests/` | tests of the measurements, the tools and the clock phases; `tests/faults/` holds planted faults |
+| `tools/` | top-level netlist writer, extracted-netlist merger, unit and MOSFET counts, plots, bench times |
 | `doc/` | design notes, design review and plots (`doc/img/`, drawn by `tools/plots.py`) |
 
 ## CI time
 
-One `.ci/run` on a fresh clone, on the 8-core development machine, took
-29 minutes: 30 s of tests, 27 minutes of the sign-off's rows and 2 minutes
-of its planted fault, and ended `SIGNOFF OPEN`. Wall time of each bench run
-in that run, several runs sharing the cores at once:
+One `.ci/run` on a fresh clone took 52 minutes of wall time on the 8-core
+development machine, while a `make crossed` run shared the cores for most of
+it: 38 s of tests, 48 minutes of `signoff/slice.toml` (of which 94 s for its
+planted fault), and the rest for building the drawn cells and for
+`signoff/stage.toml`. They ended `SIGNOFF OPEN` and `SIGNOFF PASS`. The critical path is the whole-slice run at ss_cold.
+Wall time of each bench run in that run, several runs sharing the cores at
+once, with the MOSFETs of its largest deck:
 
-| bench | runs | longest (s) | all runs (s) |
-|---|---|---|---|
-| stage_gain | 40 | 160 | 5005 |
-| stage_residue | 4 | 142 | 509 |
-| stage_settle | 4 | 139 | 499 |
-| frontend_ac | 2 | 2 | 4 |
-| frontend_noise | 1 | 7 | 7 |
-| slice_sine | 4 | 901 | 3543 |
-| slice_lowpower | 1 | 448 | 448 |
+| bench | runs | longest (s) | all runs (s) | MOSFETs |
+|---|---|---|---|---|
+| stage_gain | 40 | 317 | 10150 | 267 |
+| stage_residue | 4 | 246 | 863 | 267 |
+| stage_settle | 4 | 163 | 632 | 267 |
+| frontend_ac | 4 | 8 | 17 | 156 |
+| frontend_noise | 1 | 20 | 20 | 166 |
+| slice_sine | 4 | 1402 | 5431 | 992 |
+| slice_lowpower | 4 | 980 | 3842 | 992 |
+| stage_settle (stage.toml) | 4 | 87 | 331 | 267 |
 
-The whole-slice run in slice_sine accepts 16,409 to 16,617 timepoints over
+The whole-slice run in slice_sine accepts 16,037 to 16,313 timepoints over
 41 clock periods at the four corners (`timepoints`), and the low-power one
-7,660 over 18 periods. CI prints this table from the run folders with
-`tools/bench_times.py`.
+7,710 to 7,786 over 18 periods. CI prints this table from the run folders
+with `tools/bench_times.py`.
