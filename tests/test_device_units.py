@@ -16,6 +16,11 @@ def test_finds_missing_and_unequal_mult():
     assert [number for number, *_ in faults] == [3, 4]
 
 
+def test_continuation_after_an_inline_comment_counts():
+    faults = unmultiplied((CASES / "units_commented_continuation.spice").read_text())
+    assert [(number, name, units, mult) for number, name, units, mult in faults] == [(3, "XM2", 3, 1)]
+
+
 def test_garbled_count_fails():
     with pytest.raises(ValueError, match="not a number"):
         unmultiplied((CASES / "units_garbled.spice").read_text())

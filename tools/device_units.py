@@ -5,15 +5,20 @@ from pathlib import Path
 
 MOSFET = re.compile(r"^\s*X\S+\s.*\bsky130_fd_pr__[np]fet\w*", re.IGNORECASE)
 PARAMETER = re.compile(r"\b(m|mult)\s*=\s*(\S+)", re.IGNORECASE)
+INLINE_COMMENT = re.compile(r"\s[$;].*")
 
 
 def joined_lines(text):
-    """SPICE lines with their '+' continuations joined, each with its first line number."""
+    """SPICE lines with their '+' continuations joined, each with its first line number.
+
+    Inline comments are cut from each physical line before the join, so a continuation
+    after a commented line keeps its parameters. Blank lines are dropped."""
     lines = []
     for number, line in enumerate(text.splitlines(), start=1):
+        line = INLINE_COMMENT.sub("", line).strip()
         if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        elif line:
             lines.append((number, line))
     return lines
 
@@ -34,13 +39,12 @@ def unmultiplied(text):
     The kit scales a device's mismatch by its mult, and ngspice's m leaves mult at 1."""
     faults = []
     for number, line in joined_lines(text):
-        body = line.split("$", 1)[0]
-        if not MOSFET.match(body):
+        if not MOSFET.match(line):
             continue
-        values = {key.lower(): count(value, number) for key, value in PARAMETER.findall(body)}
+        values = {key.lower(): count(value, number) for key, value in PARAMETER.findall(line)}
         units, mult = values.get("m", 1), values.get("mult", 1)
         if units != mult:
-            faults.append((number, body.split()[0], units, mult))
+            faults.append((number, line.split()[0], units, mult))
     return faults
 
 

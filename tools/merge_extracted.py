@@ -2,6 +2,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.device_units import joined_lines    # noqa: E402
+
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 JUNCTIONS = ("ad", "pd", "as", "ps")
 
@@ -11,15 +14,9 @@ class Garbled(ValueError):
 
 
 def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = re.sub(r"\s(\$|;).*", "", line).strip()
-        if line.startswith("+"):
-            if not lines:
-                raise Garbled("continuation with no line before it")
-            lines[-1] += " " + line[1:].strip()
-        elif line:
-            lines.append(line)
+    lines = [line for _, line in joined_lines(text)]
+    if lines and lines[0].startswith("+"):
+        raise Garbled("continuation with no line before it")
     return lines
 
 

@@ -16,8 +16,8 @@ def read_netlist(path, subckts, top, kit):
     path = Path(path)
     current = None
     for _, line in joined_lines(path.read_text()):
-        words = line.split("$", 1)[0].split()
-        if not words or words[0].startswith("*"):
+        words = line.split()
+        if words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".include":
