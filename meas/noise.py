@@ -2,6 +2,8 @@ import math
 import re
 from pathlib import Path
 
+from .wrdata import finite_number
+
 STAGES_AFTER_FIRST = 13          # stages 2 to 14
 TOTAL = "onoise_total"
 
@@ -9,16 +11,6 @@ TOTAL = "onoise_total"
 # mechanism (".id", ".1overf", "_thermal" and so on). Only the totals are kept.
 MOSFET = re.compile(r"^\.m\.(?P<path>.+)\.msky130_fd_pr__\w+$")
 MECHANISM = re.compile(r"_(thermal|1overf)$")
-
-
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def read_print(path):
@@ -34,7 +26,7 @@ def read_print(path):
         where = f"{path}:{line_number}"
         if not equals or not name.strip() or " " in name.strip():
             raise ValueError(f"{where}: not a 'name = value' line: {line!r}")
-        values[name.strip().lower()] = _number(text.strip(), where)
+        values[name.strip().lower()] = finite_number(text.strip(), where)
     if not values:
         raise ValueError(f"{path}: empty file")
     return values

@@ -4,13 +4,14 @@ from pathlib import Path
 import numpy as np
 
 
-def _number(field, path, line_number):
+def finite_number(field, where):
+    """A finite float from a text field; where names the file and line for the error."""
     try:
         value = float(field)
     except ValueError:
-        raise ValueError(f"{path}:{line_number}: field {field!r} is not a number") from None
+        raise ValueError(f"{where}: field {field!r} is not a number") from None
     if not math.isfinite(value):
-        raise ValueError(f"{path}:{line_number}: field {field!r} is not finite")
+        raise ValueError(f"{where}: field {field!r} is not finite")
     return value
 
 
@@ -62,7 +63,7 @@ def read_wrdata(path, names):
     for line_number, fields in lines:
         if len(fields) != width:
             raise ValueError(f"{path}:{line_number}: {len(fields)} fields, expected {width}")
-        rows.append([_number(f, path, line_number) for f in fields])
+        rows.append([finite_number(f, f"{path}:{line_number}") for f in fields])
     table = np.array(rows)
 
     time = table[:, scales[0]]

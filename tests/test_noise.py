@@ -110,11 +110,16 @@ def figures(output):
     return {name: float(value) for name, value in pairs}
 
 
-def test_post_refers_each_term_to_the_input(tmp_path):
+def lay_out_run(folder, gains="gains_plot.txt", terms=("th", "vi", "stages")):
+    """A frontend_noise run folder for both speeds, from the cases."""
     for mode in ("fast", "lowpower"):
-        shutil.copy(CASES / "gains_plot.txt", tmp_path / f"gains_{mode}")
-        for term in ("th", "vi", "stages"):
-            shutil.copy(CASES / "noise_plot.txt", tmp_path / f"{term}_{mode}")
+        shutil.copy(CASES / gains, folder / f"gains_{mode}")
+        for term in terms:
+            shutil.copy(CASES / "noise_plot.txt", folder / f"{term}_{mode}")
+
+
+def test_post_refers_each_term_to_the_input(tmp_path):
+    lay_out_run(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -130,20 +135,14 @@ def test_post_refers_each_term_to_the_input(tmp_path):
 
 
 def test_post_fails_on_a_missing_analysis(tmp_path):
-    for mode in ("fast", "lowpower"):
-        shutil.copy(CASES / "gains_plot.txt", tmp_path / f"gains_{mode}")
-        for term in ("th", "vi"):
-            shutil.copy(CASES / "noise_plot.txt", tmp_path / f"{term}_{mode}")
+    lay_out_run(tmp_path, terms=("th", "vi"))
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "noise_lsb" not in result.stdout
 
 
 def test_post_fails_on_a_missing_gain(tmp_path):
-    for mode in ("fast", "lowpower"):
-        shutil.copy(CASES / "gains_plot_short.txt", tmp_path / f"gains_{mode}")
-        for term in ("th", "vi", "stages"):
-            shutil.copy(CASES / "noise_plot.txt", tmp_path / f"{term}_{mode}")
+    lay_out_run(tmp_path, gains="gains_plot_short.txt")
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "gain_stage" in result.stderr
