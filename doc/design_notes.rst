@@ -257,8 +257,9 @@ Open
 
 Extracted comparator off centre in low power
    On the extracted stage and comparator, stage_gain's low-power thresholds
-   all sit 4% to 23% of the range above centre (ff_hot, 10 samples: 7
-   outside 12.5%; tt: 1 of 10), while fast mode stays within 9.8% and the
+   all sit 4% to 24% of the range above centre (the CI run over four
+   corners: 10 of 80 values outside 12.5%, 7 of them at ff_hot, the worst
+   23.8% at ss_hot), while fast mode stays within 9.8% and the
    schematics put the thresholds on both sides of zero. One cell extracted
    with the other on its schematic shows the two pulling in opposite
    directions: the extracted comparator alone gives about +33%, the

@@ -43,7 +43,7 @@ means the whole slice of them in one run. Rows not met stand in
 | function | at least 7.0 bit, every corner | 7.43 bit (ff_hot) | transistors | slice_sine |
 | power_fast | at most 10 mW at tt | 8.89 mW | transistors | slice_sine |
 | power_lowpower | at most 3 mW at tt | 2.49 mW | transistors | slice_lowpower |
-| comparator_threshold (project row) | within 12.5% of the stage range, every corner, 10 samples, both speeds | 18.7% (tt, low power), unmet (pending); 11.7% on the schematics | extracted | stage_gain |
+| comparator_threshold (project row) | within 12.5% of the stage range, every corner, 10 samples, both speeds | 23.8% (ss_hot, low power), 10 of 80 outside, unmet (pending); 11.7% on the schematics | extracted | stage_gain |
 | lowpower_conversion (project row) | eight DC inputs within 2 LSB at 8 MS/s, every corner | 1.66 LSB (ff_hot) | transistors | slice_lowpower |
 | vi_pair_margin, vi_tail_margin (project rows) | at or above 0 mV, both speeds, every corner | 95 mV (ff_hot), 62 mV (ss_cold) | schematic | frontend_ac |
 | settling_fast, drawn stage alone | at most 15 ns | 13.70 ns (ss_hot) | extracted | stage_settle in signoff/stage.toml |
