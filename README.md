@@ -88,7 +88,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 | `make test` | runs the project's tests (the command that CI runs) |
 
 `make sim BENCH=stage_gain CORNER=ss_hot` runs one bench at one corner,
-`make signoff` runs the whole sign-off of both configurations (about 45
+`make signoff` runs the whole sign-off of both configurations (about 30
 minutes on 8 cores), and `make crossed` runs each block's shortest bench at
 fourteen crossings of the supply, temperature and process ranges beyond the
 locked corners (outside CI; results in the design notes).
@@ -120,24 +120,24 @@ Tools the project needs:
 
 ## CI time
 
-One `.ci/run` on a fresh clone took 52 minutes of wall time on the 8-core
-development machine, while a `make crossed` run shared the cores for most of
-it: 38 s of tests, 48 minutes of `signoff/slice.toml` (of which 94 s for its
-planted fault), and the rest for building the drawn cells and for
-`signoff/stage.toml`. They ended `SIGNOFF OPEN` and `SIGNOFF PASS`. The critical path is the whole-slice run at ss_cold.
+One `.ci/run` on a fresh clone beside the shared folder, alone on the 8-core
+development machine, took 31 minutes: 17 s of tests, the build of the drawn
+cells, `signoff/slice.toml` (78 s of it for its planted fault) and
+`signoff/stage.toml` (4 s for its planted fault). They ended `SIGNOFF OPEN`
+and `SIGNOFF PASS`. The critical path is the whole-slice run at ss_cold.
 Wall time of each bench run in that run, several runs sharing the cores at
 once, with the MOSFETs of its largest deck:
 
 | bench | runs | longest (s) | all runs (s) | MOSFETs |
 |---|---|---|---|---|
-| stage_gain | 40 | 317 | 10150 | 267 |
-| stage_residue | 4 | 246 | 863 | 267 |
-| stage_settle | 4 | 163 | 632 | 267 |
-| frontend_ac | 4 | 8 | 17 | 156 |
-| frontend_noise | 1 | 20 | 20 | 166 |
-| slice_sine | 4 | 1402 | 5431 | 992 |
-| slice_lowpower | 4 | 980 | 3842 | 992 |
-| stage_settle (stage.toml) | 4 | 87 | 331 | 267 |
+| stage_gain | 40 | 121 | 4331 | 267 |
+| stage_residue | 4 | 115 | 456 | 267 |
+| stage_settle | 4 | 159 | 505 | 267 |
+| frontend_ac | 4 | 4 | 11 | 156 |
+| frontend_noise | 1 | 8 | 8 | 166 |
+| slice_sine | 4 | 1048 | 4049 | 992 |
+| slice_lowpower | 4 | 612 | 2351 | 992 |
+| stage_settle (stage.toml) | 4 | 68 | 261 | 267 |
 
 The whole-slice run in slice_sine accepts 16,037 to 16,313 timepoints over
 41 clock periods at the four corners (`timepoints`), and the low-power one
