@@ -8,7 +8,7 @@ XRp vdd sensep vss sky130_fd_pr__res_high_po_0p69 l=80  $ 38 kohm, about 2 ns wi
 XRn vdd sensen vss sky130_fd_pr__res_high_po_0p69 l=80
 
 * STRONGARM LATCH
-XMt tail latch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fires the latch, wide for a fast decision
+XMt tail latch vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fires the latch, wide for a fast decision, two units to share the drain on the axis
 XMip xp sensen tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 um2, about 1.4 mV of offset
 XMin xn sensep tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNlp latchp latchn xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ longer than minimum for matching

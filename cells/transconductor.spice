@@ -11,15 +11,15 @@ XTn sn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.5
 * PAIR, DRAINS CROSSED
 * Raising holdp cuts the current of XPp, so its drain goes to outn.
 * The wells sit on vdd. The body effect lifts the threshold most where the source sits
-* lowest (ff_hot), which keeps the pair in saturation against stage 1's input diode,
-* and L = 0.75 um adds to it. The width then sets the tails' headroom at ss_cold.
-XPp outn holdp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2/gm about 0.4 of the degeneration
-XPn outp holdn sn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lowest, which keeps the pair in saturation against stage 1's input diode, and
+* L = 0.9 um adds to it. The width then sets the tails' headroom at ss_cold.
+XPp outn holdp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.9 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ balances the drain margin at fs_highv_hot against the tails at ss_cold
+XPn outp holdn sn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.9 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DEGENERATION
 XRlow sp sn vss sky130_fd_pr__res_high_po_0p69 l=80  $ 38 kohm, alone in low power
-XRfp sp fp vss sky130_fd_pr__res_high_po_0p69 l=9.75  $ 5.1 kohm, fast branch half
-XRfn sn fn vss sky130_fd_pr__res_high_po_0p69 l=9.75
+XRfp sp fp vss sky130_fd_pr__res_high_po_0p69 l=9  $ 4.8 kohm, fast branch half, Gm 152 uS at tt
+XRfn sn fn vss sky130_fd_pr__res_high_po_0p69 l=9
 
 * FAST-MODE SWITCH
 * Two halves with a shared well on the mid node: no body effect while on,

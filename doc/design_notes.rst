@@ -88,7 +88,8 @@ V/I pair out of saturation at ff_hot
    falls to 891 MHz at ss_cold and 1154 MHz at tt, because the pair's gates
    load the hold capacitor. Runs: ``signoff sim signoff/slice.toml
    frontend_ac`` at the four corners. The pair margin at ff_hot falls one
-   for one with stage 1's input diode voltage.
+   for one with stage 1's input diode voltage. The pair was later changed
+   again for a crossed corner (see "Crossed corners").
 
    .. list-table:: Pair sizes tried, fast mode, least over the four corners
       :header-rows: 1
@@ -252,37 +253,91 @@ Mismatch drawn for one unit of a multi-unit device
    one-unit copies and its minimum-size latch, which were single units
    before and stay so.
 
+Next sample coupled onto the held gates
+   stage_residue on the first extracted stage read 0.53 to 0.62 %FS against
+   the row's 0.1 (0.035 to 0.046 on the schematics). The error was static
+   (the same with a clock twice as slow), came from the extracted stage
+   alone, and each held point's error followed the next sample's input step
+   by about 0.8% of it: the first point, whose next step is -57 uA, sat
+   0.47 uA off the line. While a stage holds, its input diodes follow the
+   next sample, and the wiring coupled inp and inn onto the floating hold
+   gates (g2p to inp 0.94 fF, g2n to inn 1.32 fF, against 0.35 and 0.41 fF
+   to the other inputs, and 0.54 fF from dm1p to g2p). In a pipeline this is
+   an error that calibration cannot remove, since it depends on the next
+   sample. Magic couples the first metal-2 track on each side of a row
+   across the row, and each hold switch couples its own input to its own
+   hold gate inside the device.
+
+   The stage's layout now turns each hold switch so that its input faces
+   the end dummy, puts vss as the first track below the mirror row, and
+   runs a short metal-2 line of each input beside the other side's
+   hold-gate track, so that each hold gate sees both inputs equally (own
+   minus cross coupling from 1.50 to 0.00 fF over both sides). The two line
+   lengths (20 and 6 um) were set on the extracted residue at tt, ss_hot and
+   ff_hot, and hold only for this extraction. stage_residue now reads
+   0.054, 0.040, 0.063 and 0.072 %FS at tt, ss_cold, ss_hot and ff_hot
+   (extracted, no mismatch), and stage_settle 13.5 ns at ss_hot.
+
+Extracted comparator off centre in low power
+   On the first drawn stage and comparator, stage_gain's low-power
+   thresholds all sat 4% to 24% of the range above centre (10 of 80 values
+   outside 12.5% over four corners and 10 samples), while the schematics put
+   them on both sides of zero. One cell extracted with the other on its
+   schematic showed the two pulling in opposite directions: the extracted
+   comparator alone gave about +33%, the extracted stage alone -10% to -26%
+   (ff_hot). At low power 1% of the range is about 1.1 mV between the sense
+   nodes, and a probe of the comparator alone moved by 35% to 57% for 1 fF
+   added to xp. Both cells were unbalanced there: in the stage sensep
+   carried 3.2 fF against 4.3 fF on sensen, and in the comparator a steering
+   net ran beside sensen with nothing opposite on sensep, xp coupled 1.4 fF
+   to latchn against 0.09 fF from xn to latchp, and the single tail device
+   stood on one side of the latch pair.
+
+   The comparator is now drawn mirror-symmetric about a vertical axis: the
+   right half is the left half turned round with every net swapped for its
+   partner, nets that cross the axis run between vss or vdd shields at equal
+   lengths, and the tail is two units sharing their drain on the axis
+   (``m=2 mult=2``, the same total width). Two short trims on sensen and xn
+   make up what the ABBA input order leaves. Every partner pair's extracted
+   total now matches within 0.02 fF. In the stage the copies' drains and the
+   sense nodes run in pairs, each sense node between its partner and a quiet
+   net (sensep 2.27 fF, sensen 2.50 fF). The cell grew from 2126 to 2425
+   um2; the stage kept its outline. Without mismatch the thresholds are now
+   1.0% / 1.7% (fast / low power) at ff_hot and 0.07% / 1.5% at ss_hot, and
+   stage_settle reads 13.6 ns at ss_hot.
+
+Threshold ladder too short in low power
+   stage_gain reads the threshold from a ladder of injected levels around
+   the driver stage's middle level, which reached from 12.5% below to 25%
+   above it. Under mismatch the driver's own low-power offset moves that
+   level by up to a quarter of the range, so in one sample the ladder ended
+   at +4% of the range and the next level was +39%, and the bench reported
+   24%, the middle of a bracket that straddled the row's limit. The ladder
+   now spans 37.5% either side of the driver's level in the same 6.25%
+   steps (13 levels, about a third more simulated time), and the figure is
+   the bracket's edge farther from zero instead of its middle, so that a
+   threshold between levels is never read as nearer the centre than it may
+   be. Both changes can only raise the figure.
+
 Open
 ----
 
-Extracted comparator off centre in low power
-   On the extracted stage and comparator, stage_gain's low-power thresholds
-   all sit 4% to 24% of the range above centre (the CI run over four
-   corners: 10 of 80 values outside 12.5%, 7 of them at ff_hot, the worst
-   23.8% at ss_hot), while fast mode stays within 9.8% and the
-   schematics put the thresholds on both sides of zero. One cell extracted
-   with the other on its schematic shows the two pulling in opposite
-   directions: the extracted comparator alone gives about +33%, the
-   extracted stage alone -10% to -26% (ff_hot, samples 1 and 2). At low
-   power 1% of the range is about 1.1 mV between the sense nodes, so a few
-   tens of millivolts of dynamic imbalance during the evaluation explain it.
-   The extracted sense nodes are unbalanced in both cells (in the stage
-   sensep 3.2 fF against sensen 4.3 fF; in the comparator a steering net
-   beside sensen with nothing opposite on sensep, and unequal coupling to
-   the pair drains). Three other comparator arrangements moved the
-   low-power threshold to 11.8% to 48.5% at tt. The fix is to balance both
-   layouts together to a fraction of a femtofarad, and to make the
-   low-power decision less sensitive (a larger sense signal in that mode,
-   or buffering d, db and the steering nets away from the sense nodes). The
-   row stands in the pending list.
-
-Extracted residue linearity
-   stage_residue on the extracted cells reads 0.53 to 0.62 %FS against
-   0.1, and 0.035 to 0.046 %FS on the schematics. Most of it is the first
-   held level of the record, the lowest, which follows the large step from
-   the parking level and sits 0.55 uA off the line; without it the figure is
-   0.025 %FS at ss_hot and 0.23 %FS at ff_hot. Neither part has been traced
-   yet, and the row stands in the pending list.
+Comparator threshold of one mismatch sample in low power
+   With both cells balanced, stage_gain with 10 samples puts every
+   threshold of nine samples within 8.8% of the range at ss_hot and ff_hot
+   in both speeds (the far bracket edge; the middles are within 5.7%).
+   Sample 8 stays outside in low power: its decision is still -1 at +16.7%
+   at ss_hot and the next level up, +39.2%, decides +1, while its fast-mode
+   threshold is 10.9%. The driver's middle level in that sample sits 21% to
+   28% of the range low in low power, and with the comparator's extracted capacitance removed
+   the sample still reads 14.7% at ff_hot, so mismatch, not wiring, sets
+   it. It lies far outside the other nine (a tail rather than a wider
+   spread), and it has not been traced to a device. Attempts recorded on
+   this row: the comparator arrangements under "Comparator offset under
+   mismatch" (three on the schematics before the StrongARM), and the
+   balanced layouts above. The lever left is the low-power pre-gain: a
+   larger sense signal at low power, or switched degeneration of M1, M2 and
+   the copies there. The row stands in the pending list with this figure.
 
 Crossed corners
    Beyond the four locked corners, ``make crossed`` runs each block's
@@ -294,8 +349,7 @@ Crossed corners
    temperatures; tt at 0 and 85 C; and the skewed processes sf and fs at both
    supply and temperature ends. The figures below come from that run, on
    the extracted stage and comparator and the schematics of the other
-   blocks. The threshold column is the largest of both speeds without
-   mismatch.
+   blocks. The threshold column is the largest of both speeds.
 
    .. list-table::
       :header-rows: 1
@@ -308,121 +362,148 @@ Crossed corners
         - Switch overdrive (mV)
         - Settling fast / low power (ns)
       * - ss_highv_cold
-        - 1166
-        - 347 / 200
-        - 1.594 / 1.595
-        - 7.0
+        - 1245
+        - 363 / 159
+        - 1.595 / 1.594
+        - 5.1
         - 358
-        - 10.1 / 43.7
+        - 9.9 / 46.9
       * - ss_highv_hot
-        - 893
-        - 217 / 252
-        - 1.593 / 1.595
-        - 5.8
+        - 951
+        - 235 / 205
+        - 1.594 / 1.593
+        - 5.9
         - 459
-        - 11.9 / 40.1
+        - 11.6 / 47.1
       * - ff_lowv_cold
-        - 1346
-        - 203 / 173
-        - 1.590 / 1.592
-        - 11.5
+        - 1440
+        - 220 / 130
+        - 1.591 / 1.590
+        - 5.5
         - 339
-        - 9.4 / 43.2
+        - 9.3 / 44.1
       * - ff_lowv_hot
-        - 1040
-        - 73 / 222
-        - 1.588 / 1.591
-        - 9.8
-        - 446
-        - 10.7 / 43.0
-      * - ss_passives_low_cold
-        - 986
-        - 318 / 70
-        - 1.593 / 1.594
-        - 10.6
-        - 180
-        - 11.6 / 49.0
-      * - ss_passives_low_hot
-        - 761
-        - 187 / 120
-        - 1.592 / 1.594
-        - 8.8
-        - 281
-        - 13.2 / 46.3
-      * - ff_passives_high_cold
-        - 1511
-        - 232 / 308
-        - 1.592 / 1.593
-        - 7.6
-        - 516
-        - 9.7 / 37.9
-      * - ff_passives_high_hot
-        - 1174
-        - 102 / 358
-        - 1.590 / 1.592
+        - 1113
+        - 93 / 172
+        - 1.589 / 1.589
         - 6.6
+        - 446
+        - 10.6 / 45.9
+      * - ss_passives_low_cold
+        - 1052
+        - 334 / 32
+        - 1.593 / 1.593
+        - 6.2
+        - 180
+        - 11.6 / 50.6
+      * - ss_passives_low_hot
+        - 809
+        - 205 / 75
+        - 1.593 / 1.593
+        - 4.6
+        - 281
+        - 13.0 / 51.1
+      * - ff_passives_high_cold
+        - 1616
+        - 249 / 263
+        - 1.592 / 1.591
+        - 3.4
+        - 517
+        - 9.6 / 40.7
+      * - ff_passives_high_hot
+        - 1256
+        - 122 / 306
+        - 1.591 / 1.590
+        - 3.6
         - 624
-        - 11.3 / 36.6
+        - 11.1 / 41.6
       * - tt_cold
-        - 1263
-        - 276 / 188
-        - 1.592 / 1.594
-        - 6.1
+        - 1350
+        - 292 / 146
+        - 1.593 / 1.592
+        - 5.4
         - 346
-        - 9.7 / 43.5
+        - 9.7 / 45.5
       * - tt_hot
-        - 973
-        - 145 / 239
-        - 1.591 / 1.593
-        - 4.9
+        - 1039
+        - 164 / 190
+        - 1.592 / 1.592
+        - 6.2
         - 450
-        - 11.3 / 42.5
+        - 11.1 / 46.8
       * - sf_lowv_hot
-        - 932
-        - 299 / 85
-        - 1.592 / 1.593
-        - 8.3
-        - 469
-        - 11.6 / 44.2
+        - 998
+        - 318 / 41
+        - 1.593 / 1.591
+        - 4.2
+        - 470
+        - 11.3 / 48.2
       * - fs_lowv_cold
-        - 979
-        - 95 / 201
-        - 1.590 / 1.593
-        - 5.8
-        - 149
-        - 11.9 / 43.3
+        - 1038
+        - 111 / 158
+        - 1.591 / 1.591
+        - 4.8
+        - 150
+        - 12.0 / 45.8
       * - sf_highv_cold
-        - 1501
-        - 453 / 170
-        - 1.593 / 1.595
-        - 6.4
-        - 542
-        - 8.9 / 44.0
+        - 1614
+        - 469 / 130
+        - 1.594 / 1.593
+        - 5.8
+        - 543
+        - 8.9 / 45.7
       * - fs_highv_hot
-        - 982
-        - -12 / 389
-        - 1.590 / 1.593
-        - 6.5
-        - 428
-        - 12.0 / 38.6
+        - 1049
+        - 6 / 337
+        - 1.591 / 1.592
+        - 4.0
+        - 429
+        - 11.9 / 44.6
 
-   Without mismatch the extracted pair's low-power threshold already reaches
-   11.5% of the range at ff_lowv_cold, the systematic shift described
-   under "Extracted comparator off centre in low power". The switch's
-   overdrive is least at fs_lowv_cold (149 mV).
+   The run was repeated with the balanced stage and comparator layouts and
+   the V/I pair below (``signoff sim benches/crossed_corners.toml
+   frontend_ac stage_gain stage_settle`` over the fourteen names, without
+   mismatch; the threshold is the far edge of its bracket). Every row is
+   met at every crossing. The threshold reaches 6.6% at ff_lowv_hot (11.5%
+   at ff_lowv_cold before the layouts were balanced), the switch's
+   overdrive is least at fs_lowv_cold (150 mV), and settling is slowest
+   with passives low at ss and 85 C (13.0 ns and 51.1 ns). The 1 GHz
+   stretch row on track bandwidth, printed only, falls to 809 to 998 MHz at
+   ss_passives_low_hot, ss_highv_hot and sf_lowv_hot.
 
-   One row misses there: the V/I pair margin is -12 mV at fs, 1.89 V, 85 C
-   in fast mode (94 mV in low power). The LVT PMOS threshold is lowest at fs
-   and 85 C, and stage 1's input sits about 50 mV higher at fs than at ff.
-   Both V/I margins move with the pair's threshold in opposite directions,
-   so raising it takes from the tails at ss_cold, and more units give that
-   back only by loading the hold capacitor. Twenty-six pair geometries were
-   tried; the best, w=12 l=1.1 m=12, reaches +23 mV there and keeps 37.6 mV
-   of tail margin at ss_cold, but takes the track bandwidth from 892 to
-   559 MHz at ss_cold and from 1155 to 712 MHz at tt (the 1 GHz stretch row).
-   We kept the wider bandwidth, and the case stands in the pending list
-   (``crossed_fs_highv_hot``). A cascode at the V/I outputs would free the
-   pair from stage 1's input voltage and is the fix to build.
+   The first run of these crossings missed one row: the V/I pair margin was
+   -12 mV at fs, 1.89 V, 85 C in fast mode. The LVT PMOS threshold is lowest
+   at fs and 85 C, and stage 1's input sits about 50 mV higher at fs than at
+   ff. Both V/I margins move with the pair's threshold in opposite
+   directions, so a pair that gains margin there takes it from the tails at
+   ss_cold. Twenty-six pair geometries were tried first. The best of them,
+   w=12 l=1.1 m=12, reached +23 mV but took the track bandwidth from 892 to
+   559 MHz at ss_cold and from 1155 to 712 MHz at tt.
+
+   A PMOS cascode at the V/I outputs does not help. The pair and the cascode
+   share one gap, from the pair's source at the lowest held input down to
+   stage 1's input diode, and the cascode's gate only divides it while its
+   own saturation voltage (95 mV at fs_highv_hot even at W/L = 730) comes out
+   of the same gap. Five cascode variants with a replica-biased gate left
+   the sum of pair and cascode margins near the old pair margin minus that
+   voltage at every corner (-102 / -5 mV at fs_highv_hot for the best, and
+   -8 / +14 mV at ff_hot, where the locked row would then have failed).
+   Tails on their own local bias bought tail headroom but raised the noise
+   to 0.50 to 0.53 LSB.
+
+   The pair that we kept is shorter and has fewer units, w=4 l=0.9 m=16 in
+   place of w=4 l=0.75 m=24, with the fast degeneration cut from 5.1 to
+   4.8 kohm a half so that Gm stays at 152 uS at tt (157.7 uS at ff_hot,
+   inside the full-scale envelope). Every pair and tail margin is now at or
+   above zero at the four locked corners and the fourteen crossings (least
+   pair margin 6.0 mV at fs_highv_hot, least tail margin 23.8 mV at
+   ss_cold), the track bandwidth rose to 950 MHz at ss_cold and 1234 MHz at
+   tt, and frontend_ac, frontend_noise, slice_sine and slice_lowpower at tt
+   moved as listed under "Input-referred noise above the row" and in the
+   README. The margins are thin at those two corners. Only the input common
+   mode widens the gap directly (0.55 V gives 29 mV of pair margin at
+   fs_highv_hot with the old pair), and it belongs to the track/hold and
+   the architecture's signal levels, so it was left as it is.
 
 Input-referred noise above the row
    frontend_noise reads 0.497 LSB at ss_hot against the row's 0.4 on the
@@ -476,5 +557,5 @@ Changes to the architecture's numbers
 - The comparator senses drain-voltage copies of the two hold gates with a
   StrongARM latch, and its steering outputs come in both polarities so that
   I_ref splits equally while a stage tracks.
-- The V/I pair sits in wells tied to vdd, w=4 l=0.75 m=24, with Gm 150.5 uS
+- The V/I pair sits in wells tied to vdd, w=4 l=0.9 m=16, with Gm 151.9 uS
   at tt; the bias generator has 1.8 pF filters on its I_ref and vnb diodes.

@@ -125,9 +125,9 @@ review).
      - serious
      - stage_gain finds the input at which the decision changes, in both
        speeds, in every mismatch sample. The comparator itself is still open:
-       under the kit's mismatch its threshold lies outside the limit, and the
-       row stands in the pending list (design notes, "Comparator threshold,
-       stage offset and gain under mismatch").
+       under the kit's mismatch one sample's low-power threshold lies outside
+       the limit, and the row stands in the pending list (design notes,
+       "Comparator threshold of one mismatch sample in low power").
      - The project's row ``comparator_threshold`` holds ``threshold_pct``
        within 12.5% of the stage range at every corner and sample.
    * - 15
@@ -170,7 +170,8 @@ review).
      - The V/I pair was 93 mV out of saturation at the -250 mV peak at
        ff_hot.
      - serious
-     - Pair wells on vdd and a wider, longer pair (w=4 l=0.75, 24 units).
+     - Pair wells on vdd and a longer pair (w=4 l=0.9, 16 units, after a
+       crossed corner at fs, 1.89 V, 85 C; design notes, "Crossed corners").
      - The project rows ``vi_pair_margin`` and ``vi_tail_margin``
        (frontend_ac, both speeds, every corner).
    * - 20

@@ -147,8 +147,10 @@ proc channel_height {count} {
 # at the right.
 proc draw_rows {top rows} {
     global units unit_gap ring_margin channel_margin track_pitch track_width
-    global column_pitch column_width column_offset tracks columns track_ends
+    global column_pitch column_width column_offset tracks columns track_ends track_spans
+    global column_places
     set track_ends {}
+    set track_spans {}
 
     # UNIT CELLS
     foreach row $rows {
@@ -261,8 +263,8 @@ proc draw_rows {top rows} {
     }
     set column_nets [lsort -command [list by_height $tracks] $column_nets]
 
-    # Each column stands near the middle of its net's pins, moved sideways by whole pitches
-    # until it clears every column already placed beside it.
+    # Each column stands near the middle of its net's pins, or at its place in column_places,
+    # moved sideways by whole pitches until it clears every column already placed beside it.
     set layout_right [expr {$ring_right + $column_offset}]
     set columns [dict create vss $layout_right]
     set taken [list [list $layout_right -Inf Inf]]
@@ -272,6 +274,9 @@ proc draw_rows {top rows} {
         set low [expr {[tcl::mathfunc::min {*}$ys] - 1000}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 1000}]
         set middle [expr {(($left + $right) / 2 / 5) * 5}]
+        if {[info exists column_places] && [dict exists $column_places $net]} {
+            set middle [dict get $column_places $net]
+        }
         for {set step 0} {1} {incr step} {
             set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $column_pitch}]
             set free 1
@@ -337,6 +342,7 @@ proc draw_rows {top rows} {
                 set right [expr {[tcl::mathfunc::max {*}$pads] + 250}]
                 rect m2 $left [expr {$to_y - $track_width / 2}] $right [expr {$to_y + $track_width / 2}]
                 dict set track_ends $net [list [expr {$left + 150}] $to_y]
+                dict set track_spans $net $to_y [list $left $right]
             }
         }
     }

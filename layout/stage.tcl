@@ -24,6 +24,8 @@ set steer_w 1
 set switch_l 0.15
 set inverter_nw 0.5         ;# trackb inverter
 set inverter_pw 1
+set cross_length_p 20000    ;# nm of inn beside g2p, tuned on the extracted residue
+set cross_length_n 6000     ;# nm of inp beside g2n
 
 # Common-centroid order of M1 and M2: A and B are M1 of the p and n sides, C and D are M2,
 # and the middle place is a dummy, so every device has its centroid at the row's centre.
@@ -44,11 +46,12 @@ proc gate_down {unit} {return [concat $unit bottom]}
 
 # MIRROR ROW
 # The copies stand outside the hold switches, and the switches just outside the array's end
-# dummies, turned so that they reach the gate tracks directly.
+# dummies, turned so that they reach the gate tracks directly. Each switch has its input next
+# to the end dummy, away from the hold-gate pins around it.
 set mirror_units [list \
     {*}[repeat $copy_units [nmos $mirror_w $copy_l g2p dsp vss]] [nmos $mirror_w $mirror_l g2p dcp vss] \
-    [gate_down [nmos $switch_w $switch_l track inp g2p]] \
     [gate_down [nmos $dummy_switch_w $switch_l trackb g2p g2p]] \
+    [gate_down [nmos $switch_w $switch_l track g2p inp]] \
     [nmos $mirror_w $mirror_l vss vss vss]]
 foreach letter [split $mirror_pattern ""] {
     switch $letter {
@@ -60,8 +63,8 @@ foreach letter [split $mirror_pattern ""] {
     }
 }
 lappend mirror_units [nmos $mirror_w $mirror_l vss vss vss] \
-    [gate_down [nmos $dummy_switch_w $switch_l trackb g2n g2n]] \
     [gate_down [nmos $switch_w $switch_l track inn g2n]] \
+    [gate_down [nmos $dummy_switch_w $switch_l trackb g2n g2n]] \
     [nmos $mirror_w $mirror_l g2n dcn vss] {*}[repeat $copy_units [nmos $mirror_w $copy_l g2n dsn vss]]
 
 # CASCODE ROW
@@ -107,6 +110,53 @@ set output_cascode_units [list [pmos $pcascode_w $pcascode_l vdd vdd vdd] \
     {*}[repeat $pcascode_units [pmos $pcascode_w $pcascode_l vpc outn spn]] \
     [pmos $pcascode_w $pcascode_l vdd vdd vdd]]
 
+# CROSS COUPLING OF THE HOLD GATES
+# Each hold switch couples its own input onto its own hold gate, so the next sample would move
+# the held difference. A line of the other input runs beside each hold-gate track, on the level
+# of the other gate's track where that track leaves room, and makes the cross term as large.
+proc free_riser {x step low high} {
+    global columns tracks column_pitch
+    while 1 {
+        set free 1
+        dict for {net column_x} $columns {
+            set ys [dict get $tracks $net]
+            if {abs($x - $column_x) < $column_pitch && [tcl::mathfunc::min {*}$ys] - 1000 < $high
+                    && $low < [tcl::mathfunc::max {*}$ys] + 1000} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {return $x}
+        incr x $step
+    }
+}
+
+proc cross_line {net level length side} {
+    global tracks track_spans track_width
+    set level_y [dict get $tracks $level]
+    lassign [dict get $track_spans $level $level_y] level_left level_right
+    if {$side eq "left"} {
+        set inner [expr {$level_left - 600}]
+        set direction -1
+    } else {
+        set inner [expr {$level_right + 600}]
+        set direction 1
+    }
+    set outer [expr {$inner + $direction * $length}]
+    set step [expr {50 * $direction}]
+    set half [expr {$track_width / 2}]
+    rect m2 $inner [expr {$level_y - $half}] $outer [expr {$level_y + $half}]
+
+    # riser to the net's own track above, lengthened to meet it
+    set net_y [tcl::mathfunc::min {*}[lmap y [dict get $tracks $net] {expr {$y > $level_y ? $y : inf}}]]
+    set x [free_riser [expr {$inner + 4 * $step}] $step $level_y $net_y]
+    via2_at $x $level_y
+    via2_at $x $net_y
+    rect m3 [expr {$x - 200}] [expr {$level_y - 200}] [expr {$x + 200}] [expr {$net_y + 200}]
+    lassign [dict get $track_spans $net $net_y] net_left net_right
+    rect m2 [expr {min($x, $net_left)}] [expr {$net_y - $half}] [expr {max($x, $net_right)}] [expr {$net_y + $half}]
+}
+
 # DRAWING
 set rows [list \
     [list reference n $reference_units] \
@@ -114,9 +164,17 @@ set rows [list \
     [list cascode n $cascode_units mirrored] \
     [list source p $source_units] \
     [list pcascode p $output_cascode_units mirrored]]
-# The hold gates sit next to their rows with vss between them and the input diodes' gates.
-set near_nets {g2p g2n dm1p dm1n dm2p dm2n spp spn outp outn vss inp inn}
+# The hold gates sit next to their rows with vss between them and the input diodes' gates. The
+# vss track also takes the near place below the mirror row, because Magic couples the first m2
+# track on each side of a row across it. The copies' drains and the sense nodes lie in pairs, and
+# each sense node has its partner on one side and a quiet net on the other.
+set near_nets {g2p g2n vss cra crb dsp dsn dcp dcn sensep sensen gcm dm1p dm1n dm2p dm2n spp spn outp outn inp inn}
+# The reference-step columns cross the mirror row side by side over its p-side end dummy, so
+# that their opposite swings roughly cancel on g2p and miss g2n. Track crosses at the centre.
+set column_places {cra 21350 crb 22350 track 48170}
 draw_rows stage_draft $rows
+cross_line inn g2n $cross_length_p left
+cross_line inp g2p $cross_length_n right
 label_ports $ports
 write_layout stage_draft stage build/layout/stage.gds
 quit -noprompt

@@ -52,15 +52,17 @@ def held_points(wave, supply, skip):
 
 
 def threshold(r_in, d):
-    """Input at which the decision changes: the middle of the bracket around the one sign change
-    of d over r_in. No change, a change the wrong way or more than one change gives infinity."""
+    """Input at which the decision changes: the edge farther from zero of the bracket around the
+    one sign change of d over r_in, so that a threshold between levels is never read as nearer
+    the centre than it may be. No change, a change the wrong way or more than one change gives
+    infinity."""
     order = np.argsort(r_in)
     r, d = np.asarray(r_in, float)[order], np.asarray(d)[order]
     flips = np.nonzero(d[1:] != d[:-1])[0]
     if flips.size != 1 or d[0] != -1:
         return float("inf")
-    k = flips[0]
-    return float((r[k] + r[k + 1]) / 2)
+    below, above = r[flips[0]], r[flips[0] + 1]
+    return float(below if abs(below) > abs(above) else above)
 
 
 def common_mode_gain(points, spread):

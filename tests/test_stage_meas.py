@@ -101,13 +101,13 @@ def test_held_points_with_too_few_conversions_raise():
 # THRESHOLD AND COMMON MODE
 
 @pytest.mark.parametrize("middle", [-0.35e-6, 0.65e-6])
-def test_threshold_is_middle_of_bracket(middle):
+def test_threshold_is_far_edge_of_bracket(middle):
     r_in = np.linspace(-2e-6, 2e-6, 9) + 0.05e-6
     d = np.where(r_in > middle, 1, -1)
     order = np.random.default_rng(3).permutation(r_in.size)
     found = threshold(r_in[order], d[order])
-    below, above = r_in[r_in < middle].max(), r_in[r_in > middle].min()
-    assert found == pytest.approx((below + above) / 2, abs=1e-15)
+    expected = {-0.35e-6: -0.45e-6, 0.65e-6: 1.05e-6}[middle]
+    assert found == pytest.approx(expected, abs=1e-15)
     assert math.copysign(1, found) == math.copysign(1, middle)
 
 
