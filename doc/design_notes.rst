@@ -323,12 +323,12 @@ Open
 ----
 
 Comparator threshold of one mismatch sample in low power
-   With both cells balanced, stage_gain with 10 samples puts every
-   threshold of nine samples within 8.8% of the range at ss_hot and ff_hot
-   in both speeds (the far bracket edge; the middles are within 5.7%).
-   Sample 8 stays outside in low power: its decision is still -1 at +16.7%
-   at ss_hot and the next level up, +39.2%, decides +1, while its fast-mode
-   threshold is 10.9%. The driver's middle level in that sample sits 21% to
+   With both cells balanced, the CI run's stage_gain (10 samples at four
+   corners, the far bracket edge) puts every threshold of nine samples
+   within 10.0% of the range in both speeds. Sample 8 stays outside at
+   every corner in low power (31.4% to 39.2%) and at tt and ss_cold in fast
+   mode (13.5% and 16.5%), 6 of 80 values. At ss_hot its low-power decision
+   is still -1 at +16.7% and the next level up, +39.2%, decides +1. The driver's middle level in that sample sits 21% to
    28% of the range low in low power, and with the comparator's extracted capacitance removed
    the sample still reads 14.7% at ff_hot, so mismatch, not wiring, sets
    it. It lies far outside the other nine (a tail rather than a wider
@@ -509,8 +509,9 @@ Input-referred noise above the row
    frontend_noise reads 0.497 LSB at ss_hot against the row's 0.4 on the
    schematics (T/H 0.106, V/I 0.153, stage 1 0.336, stages 2 to 14 0.316
    with the measured gain of 1.589), 0.497 at tt, 0.452 at ss_cold and
-   0.528 at ff_hot, all estimates from .noise. With the extracted stage the
-   CI run reads 0.495 LSB at ss_hot. Three attempts are recorded, each with its
+   0.528 at ff_hot, all estimates from .noise. With the extracted stage and the
+   V/I pair of "Crossed corners" the CI run reads 0.491 LSB at ss_hot
+   (T/H 0.115, V/I 0.163, stage 1 0.329, stages 2 to 14 0.306). Three attempts are recorded, each with its
    per-device breakdown in the run's post.log:
 
    - The gain from the input to stage 1's hold gate. A wider, longer V/I

@@ -31,37 +31,37 @@ means the whole slice of them in one run. Rows not met stand in
 
 | Row | Limit | Worst figure (corner) | From | Run |
 |---|---|---|---|---|
-| residue_gain | 1.50 to 1.70, every corner and 10 samples | 1.549 to 1.622 | extracted | stage_gain |
-| residue_linearity | at most 0.1 %FS | 0.616 %FS (ss_hot), unmet (pending); 0.046 on the schematics | extracted | stage_residue |
-| settling_fast | at most 15 ns | 13.70 ns (ss_hot) | extracted | stage_settle |
-| settling_lowpower | at most 60 ns | 47.4 ns (ss_cold) | extracted | stage_settle |
-| stage_stability | at most 5% overshoot | 0.36% (ss_cold) | extracted | stage_settle |
-| track_bandwidth | at least 500 MHz at ss_cold | 892 MHz | schematic | frontend_ac |
-| track_bandwidth_typical (stretch) | at least 1000 MHz at tt | 1155 MHz | schematic | frontend_ac |
-| input_noise | at most 0.4 LSB at ss_hot | 0.495 LSB, unmet (pending) | schematic front end, extracted stage; estimate from .noise | frontend_noise |
-| function_typical | at least 7.0 bit at tt | 7.50 bit | transistors | slice_sine |
-| function | at least 7.0 bit, every corner | 7.43 bit (ff_hot) | transistors | slice_sine |
-| power_fast | at most 10 mW at tt | 8.89 mW | transistors | slice_sine |
-| power_lowpower | at most 3 mW at tt | 2.49 mW | transistors | slice_lowpower |
-| comparator_threshold (project row) | within 12.5% of the stage range, every corner, 10 samples, both speeds | 23.8% (ss_hot, low power), 10 of 80 outside, unmet (pending); 11.7% on the schematics | extracted | stage_gain |
-| lowpower_conversion (project row) | eight DC inputs within 2 LSB at 8 MS/s, every corner | 1.66 LSB (ff_hot) | transistors | slice_lowpower |
-| vi_pair_margin, vi_tail_margin (project rows) | at or above 0 mV, both speeds, every corner | 95 mV (ff_hot), 62 mV (ss_cold) | schematic | frontend_ac |
-| settling_fast, drawn stage alone | at most 15 ns | 13.70 ns (ss_hot) | extracted | stage_settle in signoff/stage.toml |
+| residue_gain | 1.50 to 1.70, every corner and 10 samples | 1.548 to 1.622 | extracted | stage_gain |
+| residue_linearity | at most 0.1 %FS | 0.072 %FS (ff_hot) | extracted | stage_residue |
+| settling_fast | at most 15 ns | 13.51 ns (ss_hot) | extracted | stage_settle |
+| settling_lowpower | at most 60 ns | 50.2 ns (ss_cold) | extracted | stage_settle |
+| stage_stability | at most 5% overshoot | 0.45% (ss_cold) | extracted | stage_settle |
+| track_bandwidth | at least 500 MHz at ss_cold | 950 MHz | schematic | frontend_ac |
+| track_bandwidth_typical (stretch) | at least 1000 MHz at tt | 1234 MHz | schematic | frontend_ac |
+| input_noise | at most 0.4 LSB at ss_hot | 0.491 LSB, unmet (pending) | schematic front end, extracted stage; estimate from .noise | frontend_noise |
+| function_typical | at least 7.0 bit at tt | 7.68 bit | transistors | slice_sine |
+| function | at least 7.0 bit, every corner | 7.68 bit (tt and ff_hot) | transistors | slice_sine |
+| power_fast | at most 10 mW at tt | 8.87 mW | transistors | slice_sine |
+| power_lowpower | at most 3 mW at tt | 2.48 mW | transistors | slice_lowpower |
+| comparator_threshold (project row) | within 12.5% of the stage range, every corner, 10 samples, both speeds | 39.2% (ss_hot, low power, sample 8), 6 of 80 outside, all from sample 8, unmet (pending); the other nine samples within 10.0% | extracted | stage_gain |
+| lowpower_conversion (project row) | eight DC inputs within 2 LSB at 8 MS/s, every corner | 0.63 LSB (ss_hot) | transistors | slice_lowpower |
+| vi_pair_margin, vi_tail_margin (project rows) | at or above 0 mV, both speeds, every corner | 115 mV (ff_hot), 24 mV (ss_cold) | schematic | frontend_ac |
+| settling_fast, drawn stage alone | at most 15 ns | 13.51 ns (ss_hot) | extracted | stage_settle in signoff/stage.toml |
 | enob, missing_codes, model_agreement | | model not built yet (pending) | model | model_adc, slice_sine |
 | enob_lowpower (stretch) | at least 7.3 bit | model not built yet; a stretch row is only printed | model | model_adc |
 | logic rows | | radix converter not built yet (pending) | | radix_bench, radix_reset, radix_flow |
 
 The drawn stage and comparator pass DRC (Magic and KLayout) and LVS, and
-take 9320 um2 and 2126 um2 (`signoff/stage.toml` ends `SIGNOFF PASS`).
+take 9320 um2 and 2425 um2 (`signoff/stage.toml` ends `SIGNOFF PASS`).
 
-Other figures of the same run: the sine's fitted amplitude is -0.57 to
--0.58 dBFS with no code at 0 or 255; every stage's output common mode is
-45.1 uA at tt; the least setup and hold margins of the bits at their capture
-edges are 10.7 ns (ss_cold) and 17.0 ns (ff_hot); power in fast mode is 8.0
-to 10.0 mW over the corners (9.96 mW at ff_hot); the front end's Gm is
-150.5 uS (36.4 uS at low power) at tt. The noise estimate at ss_hot splits
-into 0.106 LSB from the track/hold, 0.164 from the V/I, 0.332 from stage 1
-and 0.311 from stages 2 to 14 (stage gain 1.589).
+Other figures of the same run: the sine's fitted amplitude is -0.50 to
+-0.49 dBFS with no code at 0 or 255; every stage's output common mode is
+45.0 uA at tt; the least setup and hold margins of the bits at their capture
+edges are 11.1 ns (ss_hot) and 17.0 ns (ff_hot); power in fast mode is 7.9
+to 9.9 mW over the corners (9.94 mW at ff_hot); the front end's Gm is
+151.9 uS (36.2 uS at low power) at tt. The noise estimate at ss_hot splits
+into 0.115 LSB from the track/hold, 0.163 from the V/I, 0.329 from stage 1
+and 0.306 from stages 2 to 14 (stage gain 1.589).
 
 ![Whole slice at tt](doc/img/slice_sine_tt.png)
 ![Stage residue at tt](doc/img/stage_residue_tt.png)
@@ -88,7 +88,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 | `make test` | runs the project's tests (the command that CI runs) |
 
 `make sim BENCH=stage_gain CORNER=ss_hot` runs one bench at one corner,
-`make signoff` runs the whole sign-off of both configurations (about 30
+`make signoff` runs the whole sign-off of both configurations (30 to 50
 minutes on 8 cores), and `make crossed` runs each block's shortest bench at
 fourteen crossings of the supply, temperature and process ranges beyond the
 locked corners (outside CI; results in the design notes).
@@ -121,25 +121,31 @@ Tools the project needs:
 ## CI time
 
 One `.ci/run` on a fresh clone beside the shared folder, alone on the 8-core
-development machine, took 31 minutes: 17 s of tests, the build of the drawn
-cells, `signoff/slice.toml` (78 s of it for its planted fault) and
-`signoff/stage.toml` (4 s for its planted fault). They ended `SIGNOFF OPEN`
-and `SIGNOFF PASS`. The critical path is the whole-slice run at ss_cold.
-Wall time of each bench run in that run, several runs sharing the cores at
-once, with the MOSFETs of its largest deck:
+development machine, took 51 minutes: 25 s of tests, the build of the drawn
+cells, `signoff/slice.toml` (128 s of it for its planted fault) and
+`signoff/stage.toml` (6 s for its planted fault). They ended `SIGNOFF OPEN`
+and `SIGNOFF PASS`. That is above the 30 minutes we aim at. An earlier run of
+the same benches took 31 minutes, and most of the difference is the machine:
+right after this run, stage_settle of `signoff/stage.toml` at ss_cold took
+101 s alone on the previous drawn cells and 105 s on today's, against 68 s in
+that earlier run. The rest is stage_gain's longer threshold ladder (a third
+more simulated time, design notes, "Threshold ladder too short in low power").
+The whole-slice runs and the 40 stage_gain runs keep all eight cores busy for
+most of the run. Wall time of each bench run in that run, several runs
+sharing the cores at once, with the MOSFETs of its largest deck:
 
 | bench | runs | longest (s) | all runs (s) | MOSFETs |
 |---|---|---|---|---|
-| stage_gain | 40 | 121 | 4331 | 267 |
-| stage_residue | 4 | 115 | 456 | 267 |
-| stage_settle | 4 | 159 | 505 | 267 |
-| frontend_ac | 4 | 4 | 11 | 156 |
-| frontend_noise | 1 | 8 | 8 | 166 |
-| slice_sine | 4 | 1048 | 4049 | 992 |
-| slice_lowpower | 4 | 612 | 2351 | 992 |
-| stage_settle (stage.toml) | 4 | 68 | 261 | 267 |
+| stage_gain | 40 | 218 | 8099 | 267 |
+| stage_residue | 4 | 221 | 754 | 267 |
+| stage_settle | 4 | 152 | 579 | 267 |
+| frontend_ac | 4 | 5 | 16 | 156 |
+| frontend_noise | 1 | 22 | 22 | 166 |
+| slice_sine | 4 | 1591 | 6159 | 992 |
+| slice_lowpower | 4 | 888 | 3390 | 992 |
+| stage_settle (stage.toml) | 4 | 129 | 486 | 267 |
 
-The whole-slice run in slice_sine accepts 16,037 to 16,313 timepoints over
+The whole-slice run in slice_sine accepts 15,933 to 16,370 timepoints over
 41 clock periods at the four corners (`timepoints`), and the low-power one
-7,710 to 7,786 over 18 periods. CI prints this table from the run folders
+7,706 to 7,844 over 18 periods. CI prints this table from the run folders
 with `tools/bench_times.py`.
