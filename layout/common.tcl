@@ -105,6 +105,29 @@ proc ring_cell {name kind width height} {
         [dict merge $sky130::ruleset $types {full_metal 1}]
 }
 
+# The units of a placed row and its guard ring cell, in the cell being edited.
+proc place_row {top row} {
+    foreach instance [dict get $row instances] {
+        lassign $instance cell origin
+        box values [um $origin] [um [dict get $row row_y]] [um $origin] [um [dict get $row row_y]]
+        getcell $cell child 0 0
+    }
+    lassign [dict get $row ring] x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2}]
+    set centre_y [expr {($y1 + $y2) / 2}]
+    box values [um $centre_x] [um $centre_y] [um $centre_x] [um $centre_y]
+    getcell "${top}_ring[dict get $row index]" child 0 0
+}
+
+# One guard ring cell a placed row, sized to the row's ring.
+proc ring_cells {top placed} {
+    foreach row $placed {
+        lassign [dict get $row ring] x1 y1 x2 y2
+        ring_cell "${top}_ring[dict get $row index]" [dict get $row kind] \
+            [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    }
+}
+
 # ROWS
 # A row is {name kind units ?mirrored?}: kind n rows sit on a p-tap ring tied to vss, kind p
 # rows in an n-well with an n-tap ring tied to vdd. A unit is {device w l gate drain source
@@ -229,11 +252,7 @@ proc draw_rows {top rows} {
     }
 
     # GUARD RING CELLS
-    foreach row $placed {
-        lassign [dict get $row ring] x1 y1 x2 y2
-        ring_cell "${top}_ring[dict get $row index]" [dict get $row kind] \
-            [expr {$x2 - $x1}] [expr {$y2 - $y1}]
-    }
+    ring_cells $top $placed
 
     # COLUMNS
     set tracks {}
@@ -296,16 +315,8 @@ proc draw_rows {top rows} {
     # DRAWING
     load $top
     foreach row $placed {
-        foreach instance [dict get $row instances] {
-            lassign $instance cell origin
-            box values [um $origin] [um [dict get $row row_y]] [um $origin] [um [dict get $row row_y]]
-            getcell $cell child 0 0
-        }
+        place_row $top $row
         lassign [dict get $row ring] x1 y1 x2 y2
-        set centre_x [expr {($x1 + $x2) / 2}]
-        set centre_y [expr {($y1 + $y2) / 2}]
-        box values [um $centre_x] [um $centre_y] [um $centre_x] [um $centre_y]
-        getcell "${top}_ring[dict get $row index]" child 0 0
 
         # ring tie at the lower left corner
         centred_box $x1 $y1 170 170

@@ -263,11 +263,7 @@ proc draw_mirrored_rows {top rows} {
     }
 
     # GUARD RING CELLS
-    foreach row $placed {
-        lassign [dict get $row ring] x1 y1 x2 y2
-        ring_cell "${top}_ring[dict get $row index]" [dict get $row kind] \
-            [expr {$x2 - $x1}] [expr {$y2 - $y1}]
-    }
+    ring_cells $top $placed
 
     # COLUMNS
     # vss and vdd stand at both sides, then each left column near the middle of its pins,
@@ -373,16 +369,8 @@ proc draw_mirrored_rows {top rows} {
     # DRAWING
     load $top
     foreach row $placed {
-        foreach instance [dict get $row instances] {
-            lassign $instance cell origin
-            box values [um $origin] [um [dict get $row row_y]] [um $origin] [um [dict get $row row_y]]
-            getcell $cell child 0 0
-        }
+        place_row $top $row
         lassign [dict get $row ring] x1 y1 x2 y2
-        set centre_x [expr {($x1 + $x2) / 2}]
-        set centre_y [expr {($y1 + $y2) / 2}]
-        box values [um $centre_x] [um $centre_y] [um $centre_x] [um $centre_y]
-        getcell "${top}_ring[dict get $row index]" child 0 0
 
         # ring ties at both lower corners
         foreach corner [list $x1 $x2] {
