@@ -333,11 +333,22 @@ Comparator threshold of one mismatch sample in low power
    the sample still reads 14.7% at ff_hot, so mismatch, not wiring, sets
    it. It lies far outside the other nine (a tail rather than a wider
    spread), and it has not been traced to a device. Attempts recorded on
-   this row: the comparator arrangements under "Comparator offset under
-   mismatch" (three on the schematics before the StrongARM), and the
-   balanced layouts above. The lever left is the low-power pre-gain: a
-   larger sense signal at low power, or switched degeneration of M1, M2 and
-   the copies there. The row stands in the pending list with this figure.
+   this row:
+
+   - The StrongARM latch behind resistor-loaded sense nodes and long
+     copies, in place of the minimum latch on one-unit copies (thresholds
+     from up to 93% down to 11.7% on the schematics; "Comparator offset
+     under mismatch").
+   - Three other comparator arrangements on the first drawn cells, which
+     put the low-power threshold at 11.8% to 48.5% at tt without mismatch.
+   - Both layouts balanced (six comparator versions and the stage's sense
+     pairs, above), which took the low-power offset without mismatch from
+     about +13% to 1.7% at ff_hot and 10 of 80 values outside to 6, all
+     from sample 8.
+
+   The lever left is the low-power gain ahead of the latch: a larger sense
+   signal at low power, or switched degeneration of M1, M2 and the copies
+   there. The row stands in the pending list with this figure.
 
 Crossed corners
    Beyond the four locked corners, ``make crossed`` runs each block's
