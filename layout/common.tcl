@@ -119,6 +119,19 @@ proc place_row {top row} {
     getcell "${top}_ring[dict get $row index]" child 0 0
 }
 
+# True when a column at x, reaching from low to high, keeps a pitch clear of every column in
+# spans, a list of {x low high}.
+proc column_clear {x low high spans} {
+    global column_pitch
+    foreach other $spans {
+        lassign $other other_x other_low other_high
+        if {abs($x - $other_x) < $column_pitch && $low < $other_high && $other_low < $high} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # One guard ring cell a placed row, sized to the row's ring.
 proc ring_cells {top placed} {
     foreach row $placed {
@@ -170,7 +183,7 @@ proc channel_height {count} {
 # at the right.
 proc draw_rows {top rows} {
     global units unit_gap ring_margin channel_margin track_pitch track_width
-    global column_pitch column_width column_offset tracks columns track_ends track_spans
+    global column_pitch column_width column_offset tracks columns column_spans track_ends track_spans
     global column_places
     set track_ends {}
     set track_spans {}
@@ -298,19 +311,12 @@ proc draw_rows {top rows} {
         }
         for {set step 0} {1} {incr step} {
             set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $column_pitch}]
-            set free 1
-            foreach other $taken {
-                lassign $other other_x other_low other_high
-                if {abs($x - $other_x) < $column_pitch && $low < $other_high && $other_low < $high} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} break
+            if {[column_clear $x $low $high $taken]} break
         }
         lappend taken [list $x $low $high]
         dict set columns $net $x
     }
+    set column_spans $taken
 
     # DRAWING
     load $top

@@ -151,15 +151,12 @@ proc slot_nets {slot} {
     return $nets
 }
 
+# Columns here keep 600 nm between their ends as well as a pitch between their lines.
 proc column_free {x low high} {
-    global column_list column_pitch
-    foreach column $column_list {
-        lassign $column net other_x channels other_low other_high
-        if {abs($x - $other_x) < $column_pitch && $low < $other_high + 600 && $other_low < $high + 600} {
-            return 0
-        }
-    }
-    return 1
+    global column_list
+    set spans [lmap column $column_list {lassign $column net other_x channels other_low other_high
+        list $other_x $other_low $other_high}]
+    return [column_clear $x [expr {$low - 600}] [expr {$high + 600}] $spans]
 }
 
 proc channel_span {channels pattern} {

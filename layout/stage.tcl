@@ -115,20 +115,9 @@ set output_cascode_units [list [pmos $pcascode_w $pcascode_l vdd vdd vdd] \
 # the held difference. A line of the other input runs beside each hold-gate track, on the level
 # of the other gate's track where that track leaves room, and makes the cross term as large.
 proc free_riser {x step low high} {
-    global columns tracks column_pitch
-    while 1 {
-        set free 1
-        dict for {net column_x} $columns {
-            set ys [dict get $tracks $net]
-            if {abs($x - $column_x) < $column_pitch && [tcl::mathfunc::min {*}$ys] - 1000 < $high
-                    && $low < [tcl::mathfunc::max {*}$ys] + 1000} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {return $x}
-        incr x $step
-    }
+    global column_spans
+    while {![column_clear $x $low $high $column_spans]} {incr x $step}
+    return $x
 }
 
 proc cross_line {net level length side} {
