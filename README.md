@@ -21,7 +21,7 @@ The approach follows the current-mode pipeline of "A 4 GSample/s 8-bit ADC in
 ## Results
 
 Worst figures over the four corners (tt, ss_cold, ss_hot, ff_hot) and the
-mismatch samples, from one `.ci/run` on a fresh clone of this tree
+mismatch samples, from one `.ci/run` on a fresh clone of commit d8e3b06
 (`signoff run signoff/slice.toml` and `signoff run signoff/stage.toml`).
 Every pipeline stage and comparator is simulated from the netlist extracted
 from its drawn layout ("extracted"); the track/hold, V/I, bias and clock
@@ -120,30 +120,30 @@ Tools the project needs:
 
 ## CI time
 
-One `.ci/run` on a fresh clone beside the shared folder, alone on the 8-core
-development machine, took 51 minutes: 25 s of tests, the build of the drawn
-cells, `signoff/slice.toml` (128 s of it for its planted fault) and
-`signoff/stage.toml` (6 s for its planted fault). They ended `SIGNOFF OPEN`
-and `SIGNOFF PASS`. That is above the 30 minutes we aim at. An earlier run of
-the same benches took 31 minutes, and most of the difference is the machine:
-right after this run, stage_settle of `signoff/stage.toml` at ss_cold took
-101 s alone on the previous drawn cells and 105 s on today's, against 68 s in
-that earlier run. The rest is stage_gain's longer threshold ladder (a third
-more simulated time, design notes, "Threshold ladder too short in low power").
-The whole-slice runs and the 40 stage_gain runs keep all eight cores busy for
-most of the run. Wall time of each bench run in that run, several runs
-sharing the cores at once, with the MOSFETs of its largest deck:
+One `.ci/run` on a fresh clone of commit d8e3b06 beside the shared folder,
+alone on the 8-core development machine, took 41 minutes: 21 s of tests, the
+build of the drawn cells, `signoff/slice.toml` (93 s of it for its planted
+fault) and `signoff/stage.toml` (4 s for its planted fault). They ended
+`SIGNOFF OPEN` and `SIGNOFF PASS`. That is above the 30 minutes we aim at.
+The machine's speed varies from run to run: a run of commit 1fd4476, with
+the same drawn cells and the same figures, took 51 minutes, and an earlier
+run of the previous cells took 31. The change since then that costs time is
+stage_gain's longer threshold ladder (a third more simulated time, design
+notes, "Threshold ladder too short in low power"). The whole-slice runs and
+the 40 stage_gain runs keep all eight cores busy for most of the run. Wall
+time of each bench run in the d8e3b06 run, several runs sharing the cores at
+once, with the MOSFETs of its largest deck:
 
 | bench | runs | longest (s) | all runs (s) | MOSFETs |
 |---|---|---|---|---|
-| stage_gain | 40 | 218 | 8099 | 267 |
-| stage_residue | 4 | 221 | 754 | 267 |
-| stage_settle | 4 | 152 | 579 | 267 |
-| frontend_ac | 4 | 5 | 16 | 156 |
-| frontend_noise | 1 | 22 | 22 | 166 |
-| slice_sine | 4 | 1591 | 6159 | 992 |
-| slice_lowpower | 4 | 888 | 3390 | 992 |
-| stage_settle (stage.toml) | 4 | 129 | 486 | 267 |
+| stage_gain | 40 | 193 | 6928 | 267 |
+| stage_residue | 4 | 159 | 573 | 267 |
+| stage_settle | 4 | 132 | 485 | 267 |
+| frontend_ac | 4 | 4 | 13 | 156 |
+| frontend_noise | 1 | 12 | 12 | 166 |
+| slice_sine | 4 | 1236 | 4853 | 992 |
+| slice_lowpower | 4 | 737 | 2863 | 992 |
+| stage_settle (stage.toml) | 4 | 103 | 386 | 267 |
 
 The whole-slice run in slice_sine accepts 15,933 to 16,370 timepoints over
 41 clock periods at the four corners (`timepoints`), and the low-power one
