@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 RUNS ?= build/signoff/slice
 
-.PHONY: all deps netlist test signoff slice sim plots crossed clean
+.PHONY: all deps netlist test signoff slice sim plots crossed model radix flow sweeps clean
 
 all: netlist test
 
@@ -36,6 +36,32 @@ CROSSED = ss_highv_cold,ss_highv_hot,ff_lowv_cold,ff_lowv_hot,ss_passives_low_co
 CROSSED_FLAGS ?=
 crossed: deps netlist extracted
 	$(SIGNOFF) sim benches/crossed_corners.toml frontend_ac stage_gain stage_settle --corner $(CROSSED) --samples 0 -j 3 $(CROSSED_FLAGS) --out build/crossed
+
+# REAL-NUMBER MODEL AND RADIX CONVERTER
+# the model in Verilator, for long records
+model:
+	$(PYTHON) model/run.py build build/model/verilator
+
+# the converter's self-checking bench and reset test in Icarus, around the model
+radix:
+	$(PYTHON) benches/radix_bench.py bench --out build/radix/bench
+	$(PYTHON) benches/radix_bench.py reset --out build/radix/reset
+
+# the converter through the stock flow, with slack at the slow and fast corners
+flow:
+	bash flow/radix_flow.sh
+
+# ENOB of the model against input frequency and amplitude, both speeds, at tt and the worst
+# corner; each run's figures, failures too, are kept in doc/results/sweeps.txt
+SWEEP_CORNERS ?= tt,ss_hot
+sweeps: deps netlist extracted
+	mkdir -p doc/results build
+	$(SIGNOFF) sim benches/model_sweeps.toml model_sweep --corner $(SWEEP_CORNERS) -j 2 --out build/sweeps \
+		> build/sweeps.log 2>&1; status=$$?; \
+	$(PYTHON) tools/record_sweeps.py build/sweeps "$(SWEEP_CORNERS)" $$status >> doc/results/sweeps.txt; \
+	cat build/sweeps.log; exit $$status
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/plots.py sweeps build/sweeps $(SWEEP_CORNERS)
 
 plots: deps
 	$(PYTHON) -m pip install -q matplotlib

@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import threading
 import time as clock
 from pathlib import Path
 
@@ -31,6 +32,7 @@ DC_ERROR_LSB = 2.0                 # largest calibrated error accepted before po
 VI_LEVELS = np.linspace(-1.0, 1.0, 11) * FULL_SCALE_V
 RESIDUE_PERIODS = 37               # length of benches/residue_levels.inc
 
+SUPPLY_GROUPS = ["clock", "bias", "track_hold", "transconductor", "stages", "comparators"]
 PERIOD = {"fast": 31.25e-9, "lowpower": 125e-9}
 BIAS = {"fast": 45e-6, "lowpower": 11.25e-6}
 
@@ -48,6 +50,33 @@ Vsrcp srcp 0 {plus}
 Vsrcn srcn 0 {minus}
 Rsrcp srcp vinp 25
 Rsrcn srcn vinn 25
+"""
+
+FRONT_END = """
+* FRONT END, STAGE 1 AND ITS LOAD
+Xclock vdd 0 clk track_th track_odd track_even latch_odd latch_even clock_phases
+Xbias vdd 0 iref speed vpb vpc vnb vnc bias
+Xth vdd 0 vinp vinn track_th holdp holdn track_hold
+Xvi vdd 0 holdp holdn vip vin speed vpb transconductor
+Vinp vip s1p 0
+Vinn vin s1n 0
+Xs1 vdd 0 s1p s1n s2p s2n track_odd sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
+Xc1 vdd 0 sense1p sense1n latch_odd steer1p steer1pb steer1n steer1nb d1 d1b comparator
+Xs2 vdd 0 s2p s2n s3p s3n track_even sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
+Xc2 vdd 0 sense2p sense2n latch_even steer2p steer2pb steer2n steer2nb d2 d2b comparator
+XTp s3p s3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTn s3n s3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+Cw1 track_th 0 100f
+Cw2 track_odd 0 100f
+Cw3 track_even 0 100f
+Cw4 latch_odd 0 100f
+Cw5 latch_even 0 100f
+Cw6 vpb 0 100f
+Cw7 vpc 0 100f
+Cw8 vnb 0 100f
+Cw9 vnc 0 100f
 """
 
 
@@ -88,32 +117,7 @@ def stage_deck(mode):
 
 def front_end_deck(mode):
     period = PERIOD[mode]
-    body = board(mode) + SOURCE.format(plus=steps(VI_LEVELS, period, 1), minus=steps(VI_LEVELS, period, -1)) + """
-* FRONT END, STAGE 1 AND ITS LOAD
-Xclock vdd 0 clk track_th track_odd track_even latch_odd latch_even clock_phases
-Xbias vdd 0 iref speed vpb vpc vnb vnc bias
-Xth vdd 0 vinp vinn track_th holdp holdn track_hold
-Xvi vdd 0 holdp holdn vip vin speed vpb transconductor
-Vinp vip s1p 0
-Vinn vin s1n 0
-Xs1 vdd 0 s1p s1n s2p s2n track_odd sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
-Xc1 vdd 0 sense1p sense1n latch_odd steer1p steer1pb steer1n steer1nb d1 d1b comparator
-Xs2 vdd 0 s2p s2n s3p s3n track_even sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
-Xc2 vdd 0 sense2p sense2n latch_even steer2p steer2pb steer2n steer2nb d2 d2b comparator
-XTp s3p s3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTn s3n s3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-Cw1 track_th 0 100f
-Cw2 track_odd 0 100f
-Cw3 track_even 0 100f
-Cw4 latch_odd 0 100f
-Cw5 latch_even 0 100f
-Cw6 vpb 0 100f
-Cw7 vpc 0 100f
-Cw8 vnb 0 100f
-Cw9 vnc 0 100f
-"""
+    body = board(mode) + SOURCE.format(plus=steps(VI_LEVELS, period, 1), minus=steps(VI_LEVELS, period, -1)) + FRONT_END
     vectors = ["v(clk)", "i(Vinp)", "i(Vinn)"]
     return deck("front-end characterisation", body, vectors, (len(VI_LEVELS) + 2) * period, "front_end.dat", mode)
 
@@ -135,7 +139,9 @@ XTn endn endn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58
 
 def slice_vectors():
     monitors = [f"i(v.xslice.vmon{k}{side})" for k in range(2, STAGES + 1) for side in "pn"]
-    return ["v(clk)", "i(vdd)"] + [f"v(b{b})" for b in range(STAGES)] + monitors + ["i(vendp)", "i(vendn)"]
+    supplies = [f"i(v.xslice.vsup_{group})" for group in SUPPLY_GROUPS]
+    return (["v(clk)", "i(vdd)"] + [f"v(b{b})" for b in range(STAGES)] + monitors + ["i(vendp)", "i(vendn)"]
+            + supplies)
 
 
 # RUNS
@@ -220,13 +226,20 @@ def codes_of(bits, stage, inverse):
     return CODE_MID + CODE_MID * np.polyval(inverse, r1) / FULL_SCALE_V
 
 
-def power_mw(raw, vdd, start, stop):
+def power_mw(raw, vdd, start, stop, vector="i(vdd)", sign=-1):
+    """Mean power drawn through one source from start to stop; the board's supply source
+    delivers a negative current, a block's monitor a positive one."""
     time = raw["time"]
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise ValueError(f"fewer than two time points from {start:.4g} s to {stop:.4g} s")
-    current = -np.trapezoid(raw["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    current = sign * np.trapezoid(raw[vector][window], time[window]) / (time[window][-1] - time[window][0])
     return current * vdd * 1e3
+
+
+def print_block_power(raw, vdd, start, stop):
+    for group in SUPPLY_GROUPS:
+        print(f"power_{group}_mw = {power_mw(raw, vdd, start, stop, f'i(v.xslice.vsup_{group})', 1):.3f}")
 
 
 def print_common_modes(raw, vdd, samples):
@@ -248,6 +261,41 @@ def print_characterisation(stage, front_end):
     print(f"char_front_end_gm_us = {front_end.gm * 1e6:.3f}")
 
 
+# MODEL
+def start_model(folder):
+    """Characterises the model at this corner without noise, as the transient run has none, and
+    builds it in Icarus, in a thread beside the slice run: one ngspice run at a time."""
+    import model_char
+    sys.path.insert(0, str(ROOT / "model"))
+    import run as model
+
+    outcome = {}
+
+    def work():
+        try:
+            outcome["params"] = model_char.characterise("fast", folder, jobs=1, noise=False)
+            outcome["binary"] = model.build_icarus(folder / "model_build")
+        except Exception as error:     # reported when the outcome is read
+            outcome["error"] = error
+
+    thread = threading.Thread(target=work)
+    thread.start()
+    return thread, outcome
+
+
+def model_codes(thread, outcome, samples, frequency, amplitude, stage, inverse, folder):
+    """Codes of the model on the transistor run's own sampling instants, through the same weights."""
+    import run as model
+    thread.join()
+    if "error" in outcome:
+        raise RuntimeError(f"model characterisation: {outcome['error']}")
+    model.write_params(folder / "params.txt", outcome["params"])
+    angle = 2 * np.pi * frequency * samples + np.radians(SINE_PHASE_DEG)
+    bits = model.run(outcome["binary"], folder / "params.txt", amplitude * np.sin(angle),
+                     2 * np.pi * frequency * amplitude * np.cos(angle), 1, folder / "model_sine")
+    return codes_of(bits, stage, inverse)
+
+
 # MODES
 def sine(vdd):
     mode = "fast"
@@ -256,6 +304,8 @@ def sine(vdd):
     amplitude = FULL_SCALE_V * 10 ** (SINE_DBFS / 20)
     plus = f"SIN(0.5 {amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
     minus = f"SIN(0.5 {-amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
+    base = Path(os.environ["SIGNOFF_DIR"])
+    model_thread, model_outcome = start_model(base / "model")
     folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
                        "slice": slice_deck(mode, plus, minus, SINE_SAMPLES, "whole slice on a coherent sine")})
     stage = stage_fit(folders["stage_char"], vdd)
@@ -276,7 +326,18 @@ def sine(vdd):
     print(f"setup_margin_ns = {worst.setup * 1e9:.3f}")
     print(f"hold_margin_ns = {worst.hold * 1e9:.3f}")
     print(f"power_mw = {power_mw(raw, vdd, samples[0], samples[-1] + period):.3f}")
+    print_block_power(raw, vdd, samples[0], samples[-1] + period)
     print_common_modes(raw, vdd, samples)
+
+    try:
+        model = model_codes(model_thread, model_outcome, samples, frequency, amplitude, stage, inverse,
+                            base / "model")
+    except Exception as error:
+        sys.exit(f"slice: the model gave no codes: {error}")
+    np.savetxt(base / "model_codes.txt", np.column_stack([codes, model]), fmt="%.6f",
+               header="calibrated codes before rounding: transistors, then the model")
+    print(f"model_rms_lsb = {np.sqrt(np.mean((model - codes) ** 2)):.3f}")
+    print(f"model_max_lsb = {np.max(np.abs(model - codes)):.3f}")
 
 
 def lowpower(vdd):
@@ -305,6 +366,7 @@ def lowpower(vdd):
         sys.exit(f"slice_lowpower: calibrated conversions miss their inputs by {error:.2f} LSB "
                  f"(at most {DC_ERROR_LSB}), so no power is reported")
     print(f"power_mw = {power_mw(raw, vdd, samples[0], samples[-1] + period):.3f}")
+    print_block_power(raw, vdd, samples[0], samples[-1] + period)
 
 
 def main():

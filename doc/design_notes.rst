@@ -319,6 +319,26 @@ Threshold ladder too short in low power
    threshold between levels is never read as nearer the centre than it may
    be. Both changes can only raise the figure.
 
+Missing codes not counted on a ramp that misses an end code
+   The first count of missing codes refused any ramp whose codes did not
+   reach both 0 and 255, to make sure the ramp covered the range. Under the
+   planted comparator-copy fault the model's calibrated codes never reach
+   one end, so model_adc stopped with an error in place of a count. The
+   count now takes the ramp's input levels as well, refuses only a ramp
+   that does not pass full scale by one LSB at both ends, and counts every
+   code never reached, the end codes among them (``tests/test_weight_fit.py``).
+   model_adc's ramp spans 1.02 of full scale.
+
+Planted comparator fault inside the redundancy
+   The first version of the planted fault drew the n side's comparator
+   copies at l=2 in place of l=3. The model's threshold moved to 12.8 uA in
+   fast mode (model_adc at tt on the patched copy), inside the 15.4 uA that
+   the later stages absorb with a gain of 1.592 and a step of 35.5 uA, so
+   fast mode kept every code and only low power lost 2. At half length
+   (l=1.5) the threshold moves to 29.0 uA and model_adc at tt finds 153
+   missing codes in fast mode and 79 in low power, which is the fault
+   entry ``short_comparator_copies``.
+
 Open
 ----
 
@@ -551,6 +571,24 @@ Input-referred noise above the row
    which the V/I pair margin at ff_hot (95 mV) falls one for one. Neither
    has been built yet, so the row stands in the pending list with its best
    figure.
+
+Model ENOB held below 7.0 bits by the sampled noise
+   model_adc gives 6.96 bit at tt in fast mode (15.008 MHz at -0.5 dBFS,
+   calibrated on its own 4096-level ramp), with no missing codes. Its
+   parameters carry the sampled noise of the track/hold, the V/I with
+   stage 1 and stages 2 to 14 from the same kind of .noise runs as
+   frontend_noise, 0.466 LSB rms at tt in all. With these three noise
+   entries set to zero, the same parameters give 7.88 bit and a ramp fit
+   residual of 0.070 LSB rms, so the static and dynamic errors of the
+   model (gain, step, threshold, third-order terms, aperture, memory) cost
+   about 0.1 bit and the rest is noise. A sine at -0.5 dBFS with 8-bit
+   rounding noise of 0.289 LSB reaches 7.0 bits only while the other error
+   stays under about 0.46 LSB rms (0.4 LSB of noise would give about 7.1
+   bits), so the ENOB row follows the input_noise row and its three
+   recorded attempts ("Input-referred noise above the row"). The model's ENOB does not move
+   with frequency from 0.1 to 16 MHz (``make sweeps``, doc/results), which
+   agrees with a noise floor. In low power the noise is 0.856 LSB at tt and
+   the ENOB 6.26 bit, against the stretch row's 7.3.
 
 Changes to the architecture's numbers
 -------------------------------------

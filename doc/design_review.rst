@@ -100,18 +100,26 @@ review).
        it changes.
      - serious
      - Odd stages are captured on the falling edge and even stages on the
-       rising edge; the converter's input delays are to be referenced to the
-       edge that launches each decision.
-     - slice_sine captures on those edges and prints the margins. The radix
-       converter is not built yet and stands in the pending list with this
-       rule.
+       rising edge. The converter's input delays are referenced to the edge
+       that launches each decision (rising for odd stages, falling for even
+       ones), 1.4 ns to 4.5 ns, the decision delays at ff_hot and ss_hot.
+     - slice_sine captures on those edges and prints the margins;
+       radix_bench checks every code against the bits read in the middle of
+       their valid windows (``failures``), and catches the planted fault
+       ``wrong_capture_edge``; radix_flow prints setup and hold slack at the
+       slow and fast corners with those input delays.
    * - 12
      - A model with no dynamic errors passes its ENOB row while the transistor
        slice would miss 7.0 bits near 15 MHz.
      - serious
-     - The model is to take the track/hold's and V/I's error on a sampled
-       15 MHz sine and the stage's memory of its previous sample.
-     - Not built yet; the model stands in the pending list with this rule.
+     - The model takes the track/hold's aperture and third-order error from
+       a 15 MHz sampled-sine run of the track/hold and V/I, and the stage's
+       memory of its previous sample from a stage run that alternates the
+       previous sample's sign, both at the bench's own corner.
+     - model_adc prints ``enob_dc`` beside ``enob`` in both speeds at every
+       corner; slice_sine prints ``model_rms_lsb``, the model against the
+       transistor slice on the same 32 sampling instants (row
+       ``model_agreement``).
    * - 13
      - Nothing binding shows that the slice converts at low power.
      - serious

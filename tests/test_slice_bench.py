@@ -175,6 +175,15 @@ def test_power_of_square_current():
     assert bench.power_mw(raw, 1.8, 25e-9, 425e-9) == pytest.approx(1.8, rel=1e-9)
 
 
+def test_block_power_reads_its_monitor_with_its_own_sign():
+    time = np.linspace(0.0, 1e-6, 1001)
+    raw = {"time": time, "i(vdd)": np.full(time.size, -3e-3),
+           "i(v.xslice.vsup_stages)": np.full(time.size, 2e-3)}
+    assert bench.power_mw(raw, 1.8, 0.2e-6, 0.8e-6, "i(v.xslice.vsup_stages)", 1) == pytest.approx(3.6)
+    with pytest.raises(KeyError):
+        bench.power_mw(raw, 1.8, 0.2e-6, 0.8e-6, "i(v.xslice.vsup_clock)", 1)
+
+
 def test_power_window_without_samples_raises():
     raw = {"time": np.arange(10) * 1e-9, "i(vdd)": np.full(10, -1e-3)}
     with pytest.raises((ValueError, IndexError)):

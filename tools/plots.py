@@ -16,7 +16,7 @@ from meas.stage import held_points                 # noqa: E402
 import stage_post                                  # noqa: E402
 
 OUT = ROOT / "doc/img"
-BASE = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/slice")
+BASE = Path(sys.argv[1] if len(sys.argv) > 1 and sys.argv[1] != "sweeps" else ROOT / "build/signoff/slice")
 
 
 def run_folder(bench):
@@ -49,11 +49,13 @@ def residue():
 def sine():
     table = np.loadtxt(run_folder("slice_sine") / "codes.txt")
     codes = table[:, 0]
+    model_codes = np.loadtxt(run_folder("slice_sine") / "model_codes.txt")[:, 1]
     fit = fit_sine(codes, 15)
     n = np.arange(codes.size)
     model = fit.offset + fit.amplitude * np.sin(2 * np.pi * 15 * n / codes.size + fit.phase)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True, height_ratios=[3, 1])
     top.plot(n, codes, "o", markersize=3, label="calibrated code")
+    top.plot(n, model_codes, "x", markersize=4, label="model, same instants and weights")
     top.plot(n, model, "-", linewidth=0.8, label="sine fit")
     top.set_ylabel("code")
     top.legend(fontsize=7)
@@ -84,8 +86,37 @@ def settle():
     figure.savefig(OUT / "stage_settle_tt.png", dpi=80)
 
 
+def sweeps(base, corners):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in corners:
+        for mode, style in (("fast", "-o"), ("lowpower", "--s")):
+            table = base / "spec" / "model_sweep" / corner / f"sweep_{mode}.csv"
+            if not table.is_file():
+                sys.exit(f"plots: no {table}")
+            rows = np.genfromtxt(table, delimiter=",", names=True, dtype=None, encoding=None)
+            label = f"{corner}, {'32' if mode == 'fast' else '8'} MS/s"
+            frequency = rows[rows["kind"] == "frequency"]
+            left.plot(frequency["frequency_mhz"], frequency["enob"], style, markersize=3, label=label)
+            amplitude = rows[rows["kind"] == "amplitude"]
+            right.plot(amplitude["amplitude_dbfs"], amplitude["enob"], style, markersize=3, label=label)
+    left.set_xlabel("input frequency (MHz), -0.5 dBFS")
+    left.set_ylabel("ENOB (bit)")
+    left.set_ylim(5.5, 8.0)
+    right.set_xlabel("amplitude (dBFS), 1921 cycles in 4096 samples")
+    for axis in (left, right):
+        axis.axhline(7.0, color="grey", linewidth=0.8)
+        axis.grid(True)
+    right.legend(fontsize=7)
+    figure.suptitle("calibrated model, 4096-point sines")
+    figure.tight_layout()
+    figure.savefig(OUT / "model_enob.png", dpi=80)
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
-    residue()
-    sine()
-    settle()
+    if len(sys.argv) > 1 and sys.argv[1] == "sweeps":
+        sweeps(Path(sys.argv[2]), sys.argv[3].split(","))
+    else:
+        residue()
+        sine()
+        settle()

@@ -5,6 +5,7 @@ STAGES = 14
 CLOCK_WIRE_FF = 100      # 1 mm at 0.1 fF/um
 BIAS_WIRE_FF = 100       # 1 mm at 0.1 fF/um
 BIT_WIRE_FF = 3
+SUPPLY_GROUPS = ["clock", "bias", "track_hold", "transconductor", "stages", "comparators"]
 
 
 def lines():
@@ -13,13 +14,18 @@ def lines():
     yield "* The stages abut, so the residue nets between them are the drawn cells' own wiring."
     yield f".subckt canter_slice vdd vss vinp vinn clk iref speed {bits} resp resn"
     yield ""
+    yield "* SUPPLY MONITORS"
+    yield "* Zero-volt sources give each group of blocks its own supply current."
+    for group in SUPPLY_GROUPS:
+        yield f"Vsup_{group} vdd vdd_{group} 0"
+    yield ""
     yield "* CLOCKS AND BIAS"
-    yield "Xclock vdd vss clk track_th track_odd track_even latch_odd latch_even clock_phases"
-    yield "Xbias vdd vss iref speed vpb vpc vnb vnc bias"
+    yield "Xclock vdd_clock vss clk track_th track_odd track_even latch_odd latch_even clock_phases"
+    yield "Xbias vdd_bias vss iref speed vpb vpc vnb vnc bias"
     yield ""
     yield "* FRONT END"
-    yield "Xth vdd vss vinp vinn track_th holdp holdn track_hold"
-    yield "Xvi vdd vss holdp holdn r1p_w r1n_w speed vpb transconductor"
+    yield "Xth vdd_track_hold vss vinp vinn track_th holdp holdn track_hold"
+    yield "Xvi vdd_transconductor vss holdp holdn r1p_w r1n_w speed vpb transconductor"
     yield "Vmon1p r1p_w r1p 0"
     yield "Vmon1n r1n_w r1n 0"
     yield ""
@@ -29,9 +35,9 @@ def lines():
         phase = "odd" if k % 2 else "even"
         bit = f"b{STAGES - k}"
         out_p, out_n = (f"r{k + 1}p_w", f"r{k + 1}n_w") if k < STAGES else ("resp", "resn")
-        yield (f"Xstage{k} vdd vss r{k}p r{k}n {out_p} {out_n} track_{phase} "
+        yield (f"Xstage{k} vdd_stages vss r{k}p r{k}n {out_p} {out_n} track_{phase} "
                f"sense{k}p sense{k}n steer{k}p steer{k}pb steer{k}n steer{k}nb vpb vpc vnb vnc stage")
-        yield (f"Xcomp{k} vdd vss sense{k}p sense{k}n latch_{phase} "
+        yield (f"Xcomp{k} vdd_comparators vss sense{k}p sense{k}n latch_{phase} "
                f"steer{k}p steer{k}pb steer{k}n steer{k}nb {bit} {bit}_b comparator")
         if k < STAGES:
             yield f"Vmon{k + 1}p r{k + 1}p_w r{k + 1}p 0"
