@@ -16,7 +16,8 @@ PARAMS = ROOT / "benches" / "radix_params.txt"
 
 BENCHES = {
     "bench": (ROOT / "benches" / "radix_bench.sv", ["failures", "codes_checked"]),
-    "reset": (ROOT / "benches" / "radix_reset.sv", ["unknown_outputs", "depth_change"]),
+    "reset": (ROOT / "benches" / "radix_reset.sv", ["unknown_outputs", "depth_change", "depth_before_cycles",
+                                                     "depth_after_cycles"]),
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PACKAGE = re.compile(r"^\s*package\s", re.MULTILINE)
