@@ -53,7 +53,7 @@ flow:
 
 # ENOB of the model against input frequency and amplitude, both speeds, at tt and the worst
 # corner; each run's figures, failures too, are kept in doc/results/sweeps.txt
-SWEEP_CORNERS ?= tt,ss_hot
+SWEEP_CORNERS ?= tt,ff_hot
 sweeps: deps netlist extracted
 	mkdir -p doc/results build
 	$(SIGNOFF) sim benches/model_sweeps.toml model_sweep --corner $(SWEEP_CORNERS) -j 2 --out build/sweeps \

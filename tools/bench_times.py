@@ -17,8 +17,11 @@ def runs(spec):
 
 
 def largest_deck(run):
-    """MOSFET instances of the largest deck that a run simulated (a command bench runs several)."""
+    """MOSFET instances of the largest deck that a run simulated (a command bench runs several),
+    or a dash for a command that runs no ngspice deck (the logic benches)."""
     decks = sorted(run.rglob("run.sp"))
+    if not decks and (run / "command.log.cmd").is_file():
+        return "-"
     if not decks:
         raise ValueError(f"no deck under {run}")
     return max(mosfets(deck) for deck in decks)
