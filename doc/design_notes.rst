@@ -577,21 +577,31 @@ Model ENOB held below 7.0 bits by the sampled noise
    ss_hot, 6.962 at tt and 7.022 at ss_cold in fast mode (15.008 MHz at
    -0.5 dBFS, calibrated on its own 4096-level ramp), with no missing
    codes. Its parameters carry the sampled noise of the track/hold, the
-   V/I with stage 1 and stages 2 to 14 from the same kind of .noise runs as
-   frontend_noise, 0.436 to 0.490 LSB rms over the corners (0.466 at tt,
-   0.490 at ss_hot against frontend_noise's 0.491). With these three noise
-   entries set to zero, the tt parameters of that run give 7.88 bit and a
-   ramp fit residual of 0.070 LSB rms (the model run alone), so the static
-   and dynamic errors of the
-   model (gain, step, threshold, third-order terms, aperture, memory) cost
-   about 0.1 bit and the rest is noise. A sine at -0.5 dBFS with 8-bit
-   rounding noise of 0.289 LSB reaches 7.0 bits only while the other error
-   stays under about 0.46 LSB rms (0.4 LSB of noise would give about 7.1
-   bits), so the ENOB row follows the input_noise row and its three
-   recorded attempts ("Input-referred noise above the row"). The model's ENOB does not move
-   with frequency from 0.1 to 16 MHz (``make sweeps``, doc/results), which
-   agrees with a noise floor. In low power the noise is 0.846 to 0.955 LSB
-   and the ENOB 6.12 to 6.28 bit, against the stretch row's 7.3.
+   V/I with stage 1 and stages 2 to 14 from the same kind of .noise runs
+   as frontend_noise, 0.436 to 0.490 LSB rms over the corners (0.466 at
+   tt, and 0.490 at ss_hot against frontend_noise's 0.491). With these
+   three noise entries set to zero, the tt parameters of that run give
+   7.88 bit and a ramp fit residual of 0.070 LSB rms (the model run
+   alone), so the model's static and dynamic errors (gain, step,
+   threshold, third-order terms, aperture, memory) cost about 0.1 bit and
+   the rest is noise. A sine at -0.5 dBFS with 8-bit rounding noise of
+   0.289 LSB reaches 7.0 bits only while the other error stays under about
+   0.46 LSB rms (0.4 LSB of noise would give about 7.1 bits), so the ENOB
+   row follows the input_noise row and its three recorded attempts
+   ("Input-referred noise above the row").
+
+   The levers that need no new switch are small. The power row leaves I_B
+   about 12% at tt (8.87 mW of 10), which takes at most about 5% off the
+   stage terms, since gm grows at least with the square root of the
+   current and the signal with the current. That alone would give at most
+   about 6.96 bit at ff_hot. A 10% larger hold capacitance on top would give about 7.0 bit
+   with no margin, and costs settling, which has 1.5 ns of its 15 ns left
+   at ss_hot. Both are estimates from the figures above, not runs.
+
+   The model's ENOB does not move with frequency from 0.1 to 16 MHz
+   (``make sweeps``, doc/results), which agrees with a noise floor. In low
+   power the noise is 0.846 to 0.955 LSB and the ENOB 6.12 to 6.28 bit,
+   against the stretch row's 7.3.
 
 Changes to the architecture's numbers
 -------------------------------------

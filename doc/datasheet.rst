@@ -1,0 +1,512 @@
+canter-slice datasheet
+======================
+
+canter-slice is one conversion slice of a real-time oscilloscope's
+acquisition chip: an 8-bit current-mode pipeline ADC on SKY130 at 1.8 V. A
+single NMOS track/hold samples the differential input on the falling edge of
+clk, a degenerated V/I turns the held voltage into a current, and fourteen
+identical radix-1.6 switched-current stages resolve one bit each. The bits
+leave the slice as they are decided. A synthesisable radix converter captures
+them, lines up the fourteen bits of each sample and forms the 8-bit code from
+weights that an offline least-squares fit finds on a DC ramp. The speed pin
+selects 32 MS/s, or 8 MS/s at a quarter of the bias current.
+
+Every figure below names where it comes from. "Extracted" is the drawn stage
+and comparator simulated from their extracted netlists, "schematic" is the
+track/hold, V/I, bias and clock phases as hand-written netlists with
+estimated wire loads, "transistors" is the whole slice of them in one
+ngspice run, and "model" is the real-number SystemVerilog model with its
+parameters from block runs at the same corner. Noise figures are estimates
+from .noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Fast (speed high)
+     - Low power (speed low)
+   * - Sample rate (clk)
+     - 32 MS/s
+     - 8 MS/s
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - 1.71 to 1.89 V
+   * - Temperature
+     - 0 to 85 C
+     - 0 to 85 C
+   * - Input full scale
+     - 250 mV peak differential
+     - 250 mV peak differential
+   * - Input common mode
+     - 0.50 V
+     - 0.50 V
+   * - 1 LSB at the input
+     - 1.953 mV
+     - 1.953 mV
+   * - Stage bias a side, I_B
+     - 45 uA
+     - 11.25 uA
+   * - Reference step, I_ref
+     - 35.5 uA (0.79 I_B)
+     - 9.5 uA
+
+The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V,
+85 C) and ff_hot (1.89 V, 85 C), with the resistors and capacitors high at
+the slow corners and low at ff_hot.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground.
+   * - vinp, vinn
+     - analog in
+     - Differential input, 250 mV peak at full scale around 0.50 V. The
+       benches drive each side through 25 ohm.
+   * - clk
+     - in
+     - Sample clock, rail to rail with a 50% duty cycle (benched with 100 ps
+       edges through 50 ohm). The track/hold tracks while clk is high and
+       samples on its falling edge.
+   * - iref
+     - analog in
+     - 10 uA sourced into the pin, which is an NMOS diode to vss with 1.8 pF
+       of filter capacitance.
+   * - speed
+     - in
+     - High (vdd) for 32 MS/s, low (vss) for 8 MS/s at a quarter of every
+       bias current.
+   * - b13 to b0
+     - out
+     - Decisions of stages 1 to 14, b13 from stage 1. Each is a static CMOS
+       output that holds from one decision to the next.
+   * - resp, resn
+     - analog out
+     - Residue currents of stage 14. They must be sunk into a diode load
+       like a stage input (the benches use an LVT diode of five 2/1 um
+       units a side).
+
+Bit timing
+----------
+
+Stage k holds sample n, taken at the falling edge t_n, from t_n + k T/2, so
+odd stages hold and decide after a rising edge and even stages after a
+falling edge. A bit changes a decision delay after the edge that launches it
+and then stands for one whole period, until the same stage decides the next
+sample. It is captured half a period after the launching edge: odd stages
+(b13, b11, ..., b1) on the falling edge of clk, even stages (b12, ..., b0) on
+the rising edge. The radix converter's constraints give each bit an input
+delay of 1.4 ns to 4.5 ns from its launching edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Source
+   * - Setup margin at the capture edge, every bit, fast mode
+     - at least 11.1 ns (ss_hot)
+     - transistors (slice_sine, CI run of e93e90b)
+   * - Hold margin at the capture edge, every bit, fast mode
+     - at least 17.0 ns (ff_hot)
+     - transistors (slice_sine, same run)
+   * - Decision delay from the launching edge, fast mode
+     - 1.4 ns (ff_hot) to 4.5 ns (ss_hot)
+     - the two margins less half a period
+   * - Last bit (b0) of sample n captured
+     - t_n + 7.5 T
+     - design
+   * - Code of sample n registered by the radix converter
+     - t_n + 8.5 T, the ninth rising edge after the sample
+     - radix_reset (9 rising edges before and after a reset)
+
+Radix converter
+---------------
+
+The converter (rtl/radix_converter.sv) captures each bit on its edge, adds
+the weights of each pair of stages to the sample's partial sum as the pair
+arrives, so that each cycle holds one three-term addition, and rounds and
+saturates the sum to 8 bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Description
+   * - clk
+     - 1
+     - The slice's sample clock.
+   * - rst_n
+     - 1
+     - Asynchronous reset, active low, released through a two-flop
+       synchroniser. Reset loads the nominal radix-1.6 weights.
+   * - bits
+     - 14
+     - b13 to b0 from the slice.
+   * - weight_write
+     - 1
+     - Writes weight_data to weight_address on a rising edge.
+   * - weight_address
+     - 4
+     - 0 to 13 select w0 to w13, 14 the offset.
+   * - weight_data
+     - 18
+     - Signed weight in 1/256 of a code.
+   * - code
+     - 8
+     - round(b13 w13 + ... + b0 w0 + offset), saturated to 0 and 255.
+   * - code_valid
+     - 1
+     - High once the pipeline holds whole samples after reset.
+
+A code in flight while a weight is written is formed with both the old and
+the new weight, so the ten codes after a write are not to be used. Calibration
+must write its weights again after every reset. The converter applies the
+fit's weights and offset; the fit's third-order term is reported with the
+weights and is not applied in logic.
+
+Calibration
+-----------
+
+The weights come from a DC ramp of at least 4096 levels that passes full scale
+by 2% at both ends. meas/weight_fit.py solves by least squares for the 14
+weights, the offset and a third-order term on the ramp's bits against its
+input levels, then refers the result to codes (128 codes to the peak). It
+refuses a ramp file that is missing, truncated or garbled, a ramp shorter
+than 1024 levels or out of order, and a reversed bit order. model_adc runs
+this procedure on the model at each corner and speed and prints the weights
+it found (``weight_b13_lsb`` to ``weight_b0_lsb``, ``weight_offset_lsb``).
+
+Performance
+-----------
+
+The figures below are the worst over the four corners and, where a row asks
+for it, ten mismatch samples, from one CI run of commit e93e90b on a fresh
+clone (``signoff run signoff/slice.toml`` and ``signoff run
+signoff/stage.toml``, 23 minutes on 8 cores). The margin is the distance to
+the limit, negative where the row is not met. The logic rows run once, with
+their own timing corners in the stock flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 10 14 14
+
+   * - Row
+     - Limit
+     - Worst figure (where)
+     - Margin
+     - Source
+     - Bench
+   * - residue_gain
+     - 1.50 to 1.70, every corner and sample
+     - 1.5485 (ss_cold, sample 2) to 1.6222
+     - 0.0485
+     - extracted
+     - stage_gain
+   * - residue_linearity
+     - at most 0.1 %FS
+     - 0.0716 %FS (ff_hot)
+     - 0.028 %FS
+     - extracted
+     - stage_residue
+   * - settling_fast
+     - at most 15 ns
+     - 13.51 ns (ss_hot)
+     - 1.49 ns
+     - extracted
+     - stage_settle
+   * - settling_lowpower
+     - at most 60 ns
+     - 50.17 ns (ss_cold)
+     - 9.83 ns
+     - extracted
+     - stage_settle
+   * - stage_stability
+     - at most 5% overshoot
+     - 0.448% (ss_cold)
+     - 4.55%
+     - extracted
+     - stage_settle
+   * - track_bandwidth
+     - at least 500 MHz at ss_cold
+     - 950 MHz
+     - 450 MHz
+     - schematic
+     - frontend_ac
+   * - track_bandwidth_typical (stretch)
+     - at least 1000 MHz at tt
+     - 1234 MHz
+     - 234 MHz
+     - schematic
+     - frontend_ac
+   * - input_noise
+     - at most 0.4 LSB at ss_hot
+     - 0.491 LSB, an estimate from .noise, not met
+     - -0.091 LSB
+     - schematic front end, extracted stage
+     - frontend_noise
+   * - function_typical
+     - at least 7.0 bit at tt
+     - 7.685 bit
+     - 0.685 bit
+     - transistors
+     - slice_sine
+   * - function
+     - at least 7.0 bit, every corner
+     - 7.684 bit (ff_hot)
+     - 0.684 bit
+     - transistors
+     - slice_sine
+   * - power_fast
+     - at most 10 mW at tt
+     - 8.869 mW
+     - 1.131 mW
+     - transistors
+     - slice_sine
+   * - power_lowpower
+     - at most 3 mW at tt
+     - 2.482 mW
+     - 0.518 mW
+     - transistors
+     - slice_lowpower
+   * - enob
+     - at least 7.0 bit, every corner
+     - 6.912 bit (ff_hot), not met
+     - -0.088 bit
+     - model
+     - model_adc
+   * - missing_codes
+     - none, every corner
+     - 0
+     - met
+     - model
+     - model_adc
+   * - enob_lowpower (stretch)
+     - at least 7.3 bit
+     - 6.124 bit (ss_hot), not met
+     - -1.176 bit
+     - model
+     - model_adc
+   * - model_agreement
+     - at most 1.0 LSB rms at tt
+     - 0.251 LSB
+     - 0.749 LSB
+     - model against transistors
+     - slice_sine
+   * - radix_bench
+     - no failure
+     - 0 of 2291 codes
+     - met
+     - logic in Icarus
+     - radix_bench
+   * - radix_reset_unknown
+     - no unknown output
+     - 0
+     - met
+     - logic in Icarus
+     - radix_reset
+   * - radix_reset_depth
+     - no change of depth
+     - 0 (9 cycles before and after)
+     - met
+     - logic in Icarus
+     - radix_reset
+   * - flow_violations
+     - none
+     - 0
+     - met
+     - stock flow, sky130hd
+     - radix_flow
+   * - setup_slack_slow, hold_slack_slow
+     - at least 0 ns, 5% derate
+     - 11.369 ns, 0.361 ns
+     - as shown
+     - stock flow, ss 100 C 1.60 V
+     - radix_flow
+   * - setup_slack_fast, hold_slack_fast
+     - at least 0 ns, 5% derate
+     - 11.310 ns, 0.168 ns
+     - as shown
+     - stock flow, ff -40 C 1.95 V
+     - radix_flow
+   * - comparator_threshold (project row)
+     - within 12.5% of the stage range, every corner and sample, both speeds
+     - 39.2% (ss_hot, low power, sample 8), not met
+     - -26.7%
+     - extracted
+     - stage_gain
+   * - lowpower_conversion (project row)
+     - eight DC inputs within 2 LSB at 8 MS/s, every corner
+     - 0.630 LSB (ss_hot)
+     - 1.37 LSB
+     - transistors
+     - slice_lowpower
+   * - vi_pair_margin, vi_tail_margin (project rows)
+     - at least 0 mV, both speeds, every corner
+     - 114.9 mV (ff_hot), 23.8 mV (ss_cold)
+     - as shown
+     - schematic
+     - frontend_ac
+   * - settling_fast, drawn stage alone
+     - at most 15 ns
+     - 13.51 ns (ss_hot)
+     - 1.49 ns
+     - extracted
+     - stage_settle (signoff/stage.toml)
+
+Three rows are not met and stand in the pending list. The noise estimate
+splits at ss_hot into 0.115 LSB from the track/hold, 0.163 from the V/I,
+0.329 from stage 1 and 0.306 from stages 2 to 14. The model carries the same
+sampled noise (0.436 to 0.490 LSB over the corners), and its ENOB follows
+it. With its noise entries set to zero the tt parameters give 7.88 bit, and
+the transistor slice, whose devices are silent in transient, converts at 7.68
+to 7.81 bit. One mismatch sample of ten puts the comparator threshold outside
+the redundancy in low power. The design notes keep the attempts on each.
+
+The model's figures at each corner, fast mode then low power:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ENOB at 15.008 MHz
+     - ENOB near DC (23 kHz)
+     - Noise (LSB rms)
+     - ENOB at 8 MS/s (3.75 MHz)
+     - Missing codes
+   * - tt
+     - 6.962
+     - 6.959
+     - 0.466
+     - 6.256
+     - 0, 0
+   * - ss_cold
+     - 7.022
+     - 7.044
+     - 0.436
+     - 6.267
+     - 0, 0
+   * - ss_hot
+     - 6.918
+     - 6.911
+     - 0.490
+     - 6.124
+     - 0, 0
+   * - ff_hot
+     - 6.912
+     - 6.924
+     - 0.484
+     - 6.277
+     - 0, 0
+
+ENOB near DC and at 15 MHz agree within 0.03 bit at every corner, so the
+model's track/hold aperture, third-order terms and stage memory cost no
+measurable resolution at 15 MHz. On slice_sine's own 32 sampling instants
+the model's calibrated codes lie within 0.121 to 0.251 LSB rms of the
+transistor slice's over the corners, 0.922 LSB at the most.
+
+Power by block
+--------------
+
+Mean supply power while converting, transistors at tt, from the block
+supply monitors of the whole-slice runs (slice_sine and slice_lowpower in the
+same CI run). The rest of the total is the 10 uA reference current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Fast (mW)
+     - Low power (mW)
+   * - 14 stages
+     - 7.303
+     - 1.987
+   * - 14 comparators
+     - 1.057
+     - 0.345
+   * - V/I
+     - 0.166
+     - 0.047
+   * - Bias generator
+     - 0.162
+     - 0.044
+   * - Clock phases
+     - 0.162
+     - 0.041
+   * - Track/hold
+     - 0.000
+     - 0.000
+   * - Whole slice
+     - 8.869
+     - 2.482
+
+Over the corners the fast-mode total runs from 7.94 mW (ss_cold) to 9.94 mW
+(ff_hot), and the low-power total from 2.21 to 2.81 mW. The radix converter
+is not in these figures.
+
+Layout
+------
+
+The stage and its comparator are drawn in Magic Tcl from the kit's device
+generators, pass Magic and KLayout DRC and netgen LVS, and are simulated from
+their extracted netlists in every bench above (``signoff/stage.toml`` ends
+``SIGNOFF PASS``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Source
+   * - stage
+     - 9319.5
+     - drawn, signoff/stage.toml
+   * - comparator
+     - 2425.4
+     - drawn, signoff/stage.toml
+   * - radix converter
+     - 66518 die, 29450 of cells (2388 cells, 46% utilisation)
+     - stock flow, sky130hd (radix_flow)
+
+The track/hold, V/I, bias generator and clock phases are not drawn.
+
+Curves
+------
+
+.. image:: img/stage_residue_tt.png
+
+Residue transfer of one extracted stage at tt, with its error from the fitted
+line (stage_residue, CI run of e93e90b).
+
+.. image:: img/stage_settle_tt.png
+
+Largest residue step into the next stage at tt (stage_settle, same run).
+
+.. image:: img/slice_sine_tt.png
+
+Whole transistor slice on the 32-sample 15 MHz sine at tt, with the model's
+codes at the same instants through the same weights (slice_sine, same run).
+
+.. image:: img/model_enob.png
+
+Calibrated model against input frequency and amplitude, at tt and ff_hot in
+both speeds (``make sweeps`` of commit 7b80372, doc/results/sweeps.txt).
+Above 4 MHz the low-power rate undersamples.
+
+.. image:: img/stage_layout.png
+
+.. image:: img/comparator_layout.png
+
+The drawn stage and comparator (``make layout_images``).
