@@ -104,6 +104,42 @@ def sweep_figures(binary, params, fit, folder):
     return rows
 
 
+SWEEP_HEADER = "kind,frequency_mhz,amplitude_dbfs,enob"
+SWEEP_KINDS = ("frequency", "amplitude")
+
+
+def write_sweep(path, rows):
+    with open(path, "w") as table:
+        table.write(SWEEP_HEADER + "\n")
+        for kind, megahertz, dbfs, enob in rows:
+            table.write(f"{kind},{megahertz:.4f},{dbfs:.1f},{enob:.4f}\n")
+
+
+def read_sweep(path):
+    """Rows (kind, MHz, dBFS, ENOB) of a sweep table; a missing, empty or garbled table is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no sweep table {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != SWEEP_HEADER:
+        raise ValueError(f"{path}: the first line is not '{SWEEP_HEADER}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 4 or fields[0] not in SWEEP_KINDS:
+            raise ValueError(f"{path}:{number}: not a sweep row: {line}")
+        try:
+            numbers = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a sweep row: {line}") from None
+        if not all(np.isfinite(numbers)):
+            raise ValueError(f"{path}:{number}: a value is not finite")
+        rows.append((fields[0], *numbers))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
 # RUN
 UNITS = [("_a_per_v3", "_ua_per_v3", 1e6), ("_per_a2", "_per_ua2", 1e-12), ("_per_v2", "_ps_per_v2", 1e12),
          ("gm_s", "gm_us", 1e6), ("tau_s", "tau_ps", 1e12), ("_s", "_ns", 1e9), ("_a", "_ua", 1e6),
@@ -166,13 +202,11 @@ def main():
         for name, value in values.items():
             print(f"{name}{suffix} = {value:.4f}" if isinstance(value, float) else f"{name}{suffix} = {value}")
     for mode, rows in sweeps.items():
-        with open(folder / f"sweep_{mode}.csv", "w") as table:
-            table.write("kind,frequency_mhz,amplitude_dbfs,enob\n")
-            for kind, megahertz, dbfs, enob in rows:
-                table.write(f"{kind},{megahertz:.4f},{dbfs:.1f},{enob:.4f}\n")
-                label = f"{megahertz:.3f}mhz" if kind == "frequency" else f"{-dbfs:g}db"
-                label = label.replace(".", "p")
-                print(f"sweep_{mode}_{kind}_{label}_enob = {enob:.4f}")
+        write_sweep(folder / f"sweep_{mode}.csv", rows)
+        for kind, megahertz, dbfs, enob in rows:
+            label = f"{megahertz:.3f}mhz" if kind == "frequency" else f"{-dbfs:g}db"
+            label = label.replace(".", "p")
+            print(f"sweep_{mode}_{kind}_{label}_enob = {enob:.4f}")
     print(f"wall_total_s = {clock.time() - start:.1f}")
 
 

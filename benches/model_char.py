@@ -18,7 +18,8 @@ from meas.model_params import (Held, decision_delay, decision_threshold, fit_fro
 from meas.noise import device_noise, read_print                                           # noqa: E402
 from meas.stage import GUARD, at, edges, held_points                                      # noqa: E402
 from model.run import ModelError, write_params                                          # noqa: E402
-from slice_sine import BIAS, FRONT_END, FULL_SCALE_V, PERIOD, SOURCE, VI_LEVELS, board, deck, steps  # noqa: E402
+from slice_sine import (BIAS, FRONT_END, FULL_SCALE_V, PERIOD, SINE_PHASE_DEG, SOURCE, VI_LEVELS,  # noqa: E402
+                        board, deck, front_end_deck, sine_sources)
 import stage_post                                                                         # noqa: E402
 
 NOMINAL_GAIN = 1.6               # only places the driver levels
@@ -37,60 +38,16 @@ SINE_SAMPLES = 24
 SINE_WARMUP = 2
 SINE_BIN = 1921 / 4096           # of the sample rate
 SINE_DBFS = -0.5
-SINE_PHASE_DEG = 20.0
 
 NOISE_BAND = "dec 30 1e3 1e11 1"
+NOISE_BENCH = ROOT / "benches/frontend_noise.sp"
 
 FRONT_END_VECTORS = ["v(clk)", "i(Vinp)", "i(Vinn)", "v(holdp)", "v(holdn)"]
 
-NOISE_CIRCUIT = """
-.options sparse
-
-* SUPPLY, REFERENCE AND MODE
-Vdd vdd 0 {{vdd}}
-Vspeed speed 0 {{vdd*{fast}}}
-Iref vdd iref 10u
-Riref vdd iref 10meg
-Xbias vdd 0 iref speed vpb vpc vnb vnc bias
-
-* TRACK AND HOLD, TRACKING
-Vinp source_p 0 dc 0.5 ac 0.5
-Vinn source_n 0 dc 0.5 ac 0.5 180
-Rsp source_p vinp 25
-Rsn source_n vinn 25
-Vtrack_th track_th 0 {{vdd}}
-Xth vdd 0 vinp vinn track_th holdp holdn track_hold
-Xvi_load vdd 0 holdp holdn load_outp load_outn speed vpb transconductor
-XLp load_outp load_outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLn load_outn load_outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* HELD INPUT
-Vheldp heldp 0 dc 0.5 ac 0.5
-Vheldn heldn 0 dc 0.5 ac 0.5 180
-Xvi vdd 0 heldp heldn vi_outp vi_outn speed vpb transconductor
-Vmon1p vi_outp r1p 0
-Vmon1n vi_outn r1n 0
-
-* STAGES 1 AND 2
-* Stage 1's reference goes to one side, as after its comparator decides.
-Vtrack1 track1 0 {{vdd}}
-Vtrack2 track2 0 {{vdd}}
-Vlatch latch 0 0
-Xstage1 vdd 0 r1p r1n s1_outp s1_outn track1 sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
-Xcmp1 vdd 0 sense1p sense1n latch decision1p decision1pb decision1n decision1nb d1 d1b comparator
-Vsteer1p steer1p 0 {{vdd}}
-Vsteer1pb steer1pb 0 0
-Vsteer1n steer1n 0 0
-Vsteer1nb steer1nb 0 {{vdd}}
-Vmon2p s1_outp r2p 0
-Vmon2n s1_outn r2n 0
-Xstage2 vdd 0 r2p r2n r3p r3n track2 sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
-Xcmp2 vdd 0 sense2p sense2n latch steer2p steer2pb steer2n steer2nb d2 d2b comparator
-XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
+NOISE_CONTROL = """
 .control
 * An empty plot is made current before each analysis, so a failed one leaves an empty file.
+alter vspeed dc = {speed}
 ac lin 1 1e3 1e3
 let gain_th = abs(v(holdp) - v(holdn))
 let gain_vi = abs(v(xstage1.g2p) - v(xstage1.g2n))
@@ -185,10 +142,7 @@ def stage_figures(folder, mode, vdd):
 
 # FRONT END DECKS
 def front_end_dc_deck(mode):
-    period = PERIOD[mode]
-    body = board(mode) + SOURCE.format(plus=steps(VI_LEVELS, period, 1), minus=steps(VI_LEVELS, period, -1)) + FRONT_END
-    return deck("front end at DC levels for the model", body, FRONT_END_VECTORS, (len(VI_LEVELS) + 2) * period,
-                "front_end.dat", mode)
+    return front_end_deck(mode, FRONT_END_VECTORS, "front end at DC levels for the model")
 
 
 def sine_wave(mode):
@@ -199,10 +153,7 @@ def sine_wave(mode):
 
 def front_end_sine_deck(mode):
     period = PERIOD[mode]
-    frequency, amplitude = sine_wave(mode)
-    plus = f"SIN(0.5 {amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
-    minus = f"SIN(0.5 {-amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
-    body = board(mode) + SOURCE.format(plus=plus, minus=minus) + FRONT_END
+    body = board(mode) + SOURCE.format(**sine_sources(*sine_wave(mode))) + FRONT_END
     return deck("front end on a sampled sine for the model", body, FRONT_END_VECTORS,
                 (SINE_WARMUP + SINE_SAMPLES + 1.2) * period, "front_end.dat", mode)
 
@@ -245,9 +196,14 @@ def front_end_figures(dc_folder, sine_folder, mode, vdd):
 
 # NOISE DECK
 def noise_deck(mode):
+    """frontend_noise's own circuit, with the analyses of one speed."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return (f"front-end and stage noise for the model\n.include {header}\n.include {netlist}\n"
-            + NOISE_CIRCUIT.format(fast=1 if mode == "fast" else 0, band=NOISE_BAND))
+    text = NOISE_BENCH.read_text()
+    if "\n.control" not in text:
+        raise ValueError(f"{NOISE_BENCH} has no .control section")
+    circuit = text.split("\n", 1)[1].split("\n.control", 1)[0]
+    control = NOISE_CONTROL.format(speed="{vdd}" if mode == "fast" else "0", band=NOISE_BAND)
+    return f"front-end and stage noise for the model\n.include {header}\n.include {netlist}\n{circuit}\n{control}"
 
 
 def noise_figures(folder):

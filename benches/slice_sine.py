@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from meas import enob_of_reconstruction, fit_line, fit_stage, least_margins, read_wrdata  # noqa: E402
 from meas import reconstruct, worst_over_bits                                            # noqa: E402
 from meas.stage import GUARD, at, edges, held_points                                     # noqa: E402
+from tools.top_netlist import SUPPLY_GROUPS                                              # noqa: E402
 import stage_post                                                                        # noqa: E402
 
 STAGES = 14
@@ -32,7 +33,6 @@ DC_ERROR_LSB = 2.0                 # largest calibrated error accepted before po
 VI_LEVELS = np.linspace(-1.0, 1.0, 11) * FULL_SCALE_V
 RESIDUE_PERIODS = 37               # length of benches/residue_levels.inc
 
-SUPPLY_GROUPS = ["clock", "bias", "track_hold", "transconductor", "stages", "comparators"]
 PERIOD = {"fast": 31.25e-9, "lowpower": 125e-9}
 BIAS = {"fast": 45e-6, "lowpower": 11.25e-6}
 
@@ -115,16 +115,21 @@ def stage_deck(mode):
     return deck("stage characterisation", body, vectors, RESIDUE_PERIODS * PERIOD[mode], "stage.dat", mode)
 
 
-def front_end_deck(mode):
+def front_end_deck(mode, vectors=("v(clk)", "i(Vinp)", "i(Vinn)"), title="front-end characterisation"):
     period = PERIOD[mode]
     body = board(mode) + SOURCE.format(plus=steps(VI_LEVELS, period, 1), minus=steps(VI_LEVELS, period, -1)) + FRONT_END
-    vectors = ["v(clk)", "i(Vinp)", "i(Vinn)"]
-    return deck("front-end characterisation", body, vectors, (len(VI_LEVELS) + 2) * period, "front_end.dat", mode)
+    return deck(title, body, list(vectors), (len(VI_LEVELS) + 2) * period, "front_end.dat", mode)
 
 
-def slice_deck(mode, plus, minus, conversions, title):
+def sine_sources(frequency, amplitude):
+    """The two sides of a differential sine around the input common mode, for SOURCE."""
+    return {"plus": f"SIN(0.5 {amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})",
+            "minus": f"SIN(0.5 {-amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"}
+
+
+def slice_deck(mode, sources, conversions, title):
     bits = " ".join(f"b{STAGES - k}" for k in range(1, STAGES + 1))
-    body = board(mode) + SOURCE.format(plus=plus, minus=minus) + f"""
+    body = board(mode) + SOURCE.format(**sources) + f"""
 * SLICE AND THE LOAD ON ITS LAST RESIDUE
 .include {ROOT}/cells/canter_slice.spice
 Xslice vdd 0 vinp vinn clk iref speed {bits} resp resn canter_slice
@@ -302,12 +307,11 @@ def sine(vdd):
     period = PERIOD[mode]
     frequency = SINE_CYCLES / (SINE_SAMPLES * period)
     amplitude = FULL_SCALE_V * 10 ** (SINE_DBFS / 20)
-    plus = f"SIN(0.5 {amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
-    minus = f"SIN(0.5 {-amplitude / 2:.6g} {frequency:.6g} 0 0 {SINE_PHASE_DEG})"
     base = Path(os.environ["SIGNOFF_DIR"])
     model_thread, model_outcome = start_model(base / "model")
     folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
-                       "slice": slice_deck(mode, plus, minus, SINE_SAMPLES, "whole slice on a coherent sine")})
+                       "slice": slice_deck(mode, sine_sources(frequency, amplitude), SINE_SAMPLES,
+                                          "whole slice on a coherent sine")})
     stage = stage_fit(folders["stage_char"], vdd)
     front_end, inverse = front_end_fit(folders["front_end_char"], vdd, mode)
     print_characterisation(stage, front_end)
@@ -345,7 +349,7 @@ def lowpower(vdd):
     period = PERIOD[mode]
     levels = np.concatenate([np.full(WARMUP, DC_LEVELS[0]), DC_LEVELS, np.full(LATENCY + 2, DC_LEVELS[-1])])
     folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
-                       "slice": slice_deck(mode, steps(levels, period, 1), steps(levels, period, -1),
+                       "slice": slice_deck(mode, {"plus": steps(levels, period, 1), "minus": steps(levels, period, -1)},
                                            DC_LEVELS.size, "whole slice on eight DC inputs at low power")})
     stage = stage_fit(folders["stage_char"], vdd)
     front_end, inverse = front_end_fit(folders["front_end_char"], vdd, mode)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from meas import fit_sine, fit_stage, read_wrdata  # noqa: E402
 from meas.stage import held_points                 # noqa: E402
 import stage_post                                  # noqa: E402
+from model_adc import read_sweep                   # noqa: E402
 
 OUT = ROOT / "doc/img"
 BASE = Path(sys.argv[1] if len(sys.argv) > 1 and sys.argv[1] != "sweeps" else ROOT / "build/signoff/slice")
@@ -90,15 +91,15 @@ def sweeps(base, corners):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in corners:
         for mode, style in (("fast", "-o"), ("lowpower", "--s")):
-            table = base / "spec" / "model_sweep" / corner / f"sweep_{mode}.csv"
-            if not table.is_file():
-                sys.exit(f"plots: no {table}")
-            rows = np.genfromtxt(table, delimiter=",", names=True, dtype=None, encoding=None)
+            try:
+                rows = read_sweep(base / "spec" / "model_sweep" / corner / f"sweep_{mode}.csv")
+            except ValueError as error:
+                sys.exit(f"plots: {error}")
             label = f"{corner}, {'32' if mode == 'fast' else '8'} MS/s"
-            frequency = rows[rows["kind"] == "frequency"]
-            left.plot(frequency["frequency_mhz"], frequency["enob"], style, markersize=3, label=label)
-            amplitude = rows[rows["kind"] == "amplitude"]
-            right.plot(amplitude["amplitude_dbfs"], amplitude["enob"], style, markersize=3, label=label)
+            frequency = np.array([(mhz, enob) for kind, mhz, _, enob in rows if kind == "frequency"])
+            left.plot(frequency[:, 0], frequency[:, 1], style, markersize=3, label=label)
+            amplitude = np.array([(dbfs, enob) for kind, _, dbfs, enob in rows if kind == "amplitude"])
+            right.plot(amplitude[:, 0], amplitude[:, 1], style, markersize=3, label=label)
     left.set_xlabel("input frequency (MHz), -0.5 dBFS")
     left.set_ylabel("ENOB (bit)")
     left.set_ylim(5.5, 8.0)

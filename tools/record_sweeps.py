@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-import csv
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from model_adc import SWEEP_KINDS, read_sweep  # noqa: E402
+
 MODES = ("fast", "lowpower")
 
 
@@ -24,18 +26,14 @@ def corner_lines(run, corner):
     folder = Path(run) / "spec" / "model_sweep" / corner
     lines = []
     for mode in MODES:
-        table = folder / f"sweep_{mode}.csv"
-        if not table.is_file():
-            lines.append(f"  {corner} {mode}: no table")
+        try:
+            rows = read_sweep(folder / f"sweep_{mode}.csv")
+        except ValueError as error:
+            lines.append(f"  {corner} {mode}: {error}")
             continue
-        with open(table) as handle:
-            rows = list(csv.DictReader(handle))
-        if not rows:
-            lines.append(f"  {corner} {mode}: empty table")
-            continue
-        for kind in ("frequency", "amplitude"):
-            cells = [f"{float(r['frequency_mhz']):.2f} MHz {float(r['amplitude_dbfs']):g} dBFS {float(r['enob']):.2f}"
-                     for r in rows if r["kind"] == kind]
+        for kind in SWEEP_KINDS:
+            cells = [f"{megahertz:.2f} MHz {dbfs:g} dBFS {enob:.2f}"
+                     for row_kind, megahertz, dbfs, enob in rows if row_kind == kind]
             lines.append(f"  {corner} {mode} ENOB against {kind}: " + "; ".join(cells))
     log = folder / "command.log"
     if not any("ENOB" in line for line in lines):
