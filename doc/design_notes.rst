@@ -339,6 +339,14 @@ Planted comparator fault inside the redundancy
    missing codes in fast mode and 79 in low power, which is the fault
    entry ``short_comparator_copies``.
 
+Bench-time table failed on the logic benches
+   The first CI run with the radix converter printed ``bench_times: a
+   MOSFET count failed``. The table counted the MOSFETs of each run's
+   largest ngspice deck and took a run with no deck for a broken one, but
+   radix_bench, radix_reset and radix_flow run Icarus and the stock flow,
+   not ngspice. A command run with no deck now shows a dash; a deck bench
+   with no deck still fails.
+
 Open
 ----
 

@@ -25,17 +25,17 @@ figure, margin, source and run, both speeds, pins, bit timing, latency,
 power by block, layout areas and the main curves. Its figures come from one
 `.ci/run` on a fresh clone of commit e93e90b. The main rows:
 
-| Row | Limit | Worst figure (corner) | From |
-|---|---|---|---|
-| function | at least 7.0 bit, every corner | 7.684 bit (ff_hot) | transistors, slice_sine |
-| enob | at least 7.0 bit, every corner | 6.912 bit (ff_hot), unmet (pending) | model, model_adc |
-| missing_codes | none | 0 at every corner | model, model_adc |
-| model_agreement | at most 1.0 LSB rms at tt | 0.251 LSB | model against transistors, slice_sine |
-| input_noise | at most 0.4 LSB at ss_hot | 0.491 LSB, unmet (pending) | .noise estimate, frontend_noise |
-| settling_fast | at most 15 ns | 13.51 ns (ss_hot) | extracted, stage_settle |
-| power_fast, power_lowpower | at most 10 mW and 3 mW at tt | 8.869 mW and 2.482 mW | transistors |
-| comparator_threshold (project row) | within 12.5% of the range | 39.2% in one mismatch sample of ten, unmet (pending) | extracted, stage_gain |
-| logic rows | no failure, no unknown output, depth kept, no violation, no negative slack | all met, least slack 0.168 ns (hold, fast corner) | radix_bench, radix_reset, radix_flow |
+| Row | Limit | Worst figure (corner) | From | Run |
+|---|---|---|---|---|
+| function | at least 7.0 bit, every corner | 7.684 bit (ff_hot) | transistors | CI of e93e90b, slice_sine |
+| enob | at least 7.0 bit, every corner | 6.912 bit (ff_hot), unmet (pending) | model | CI of e93e90b, model_adc |
+| missing_codes | none | 0 at every corner | model | CI of e93e90b, model_adc |
+| model_agreement | at most 1.0 LSB rms at tt | 0.251 LSB | model against transistors | CI of e93e90b, slice_sine |
+| input_noise | at most 0.4 LSB at ss_hot | 0.491 LSB, unmet (pending) | .noise estimate | CI of e93e90b, frontend_noise |
+| settling_fast | at most 15 ns | 13.51 ns (ss_hot) | extracted | CI of e93e90b, stage_settle |
+| power_fast, power_lowpower | at most 10 mW and 3 mW at tt | 8.869 mW and 2.482 mW | transistors | CI of e93e90b, slice_sine and slice_lowpower |
+| comparator_threshold (project row) | within 12.5% of the range | 39.2% in one mismatch sample of ten, unmet (pending) | extracted | CI of e93e90b, stage_gain |
+| logic rows | no failure, no unknown output, depth kept, no violation, no negative slack | all met, least slack 0.168 ns (hold, fast corner) | logic, stock flow | CI of e93e90b, radix_bench, radix_reset, radix_flow |
 
 The model's ENOB is held below 7.0 bits by the same sampled noise that the
 input_noise row measures; without it the model gives 7.88 bit (design
@@ -105,7 +105,10 @@ on the 8-core development machine, took 23 minutes (157 CPU minutes): 46 s of
 tests, the build of the drawn cells, `signoff/slice.toml` (1042 s for its
 rows and 236 s for its three planted faults) and `signoff/stage.toml` (52 s
 for its row, 2 s for its planted fault). They ended `SIGNOFF OPEN` and
-`SIGNOFF PASS`. The machine's speed varies from run to run: the same
+`SIGNOFF PASS`. A second run, of commit 7db5009 (which shares the model's
+decks with the slice benches in one copy each, with the decks unchanged),
+took 25 minutes, gave the same figures and ended the same way. The machine's
+speed varies from run to run: the same
 whole-slice deck took 1236 s at its longest in the run of d8e3b06, which took
 41 minutes with fewer benches, and 639 s here. Wall time of each bench run,
 several runs sharing the cores at once, with the MOSFETs of its largest deck
