@@ -47,20 +47,21 @@ def sine_record(cycles, period, dbfs=SINE_DBFS, samples=RECORD):
 
 
 # ONE SPEED
-def convert(binary, params_file, record, seed, folder):
+def convert(binary, params_file, record, seed, folder, stages_file=None):
     levels, slopes = record
-    return model.run(binary, params_file, levels, slopes, seed, folder)
+    return model.run(binary, params_file, levels, slopes, seed, folder, stages_file)
 
 
-def speed_figures(binary, params, folder, cycles=SINE_CYCLES):
-    """Fit the weights on the ramp, then the codes of the ramp, the sine and the near-DC sine."""
+def speed_figures(binary, params, folder, cycles=SINE_CYCLES, stages_file=None):
+    """Fit the weights on the ramp, then the codes of the ramp, the sine and the near-DC sine.
+    stages_file, if given, draws each stage apart from the others."""
     folder.mkdir(parents=True, exist_ok=True)
     params_file = folder / "params.txt"
     model.write_params(params_file, params)
     period = params["period_s"]
 
     ramp = ramp_record()
-    ramp_bits = convert(binary, params_file, ramp, SEED["ramp"], folder / "ramp")
+    ramp_bits = convert(binary, params_file, ramp, SEED["ramp"], folder / "ramp", stages_file)
     write_ramp(folder / "ramp.txt", ramp[0], ramp_bits)
     fit = fit_ramp_file(folder / "ramp.txt", FULL_SCALE_V, CODE_MID)
 
@@ -68,7 +69,8 @@ def speed_figures(binary, params, folder, cycles=SINE_CYCLES):
                "inl_lsb": fit.residual_max, "fit_rms_lsb": fit.residual_rms, "fit_cubic": fit.cubic}
     for name, record_cycles in (("enob", cycles), ("enob_dc", DC_CYCLES)):
         record = sine_record(record_cycles, period)
-        bits = convert(binary, params_file, record, SEED["sine" if name == "enob" else "dc"], folder / name)
+        bits = convert(binary, params_file, record, SEED["sine" if name == "enob" else "dc"], folder / name,
+                       stages_file)
         codes = output_codes(fit.codes(bits))
         figures[name] = enob_of_codes(codes, record_cycles).enob
         np.savetxt(folder / f"{name}_codes.txt", codes, fmt="%d")

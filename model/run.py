@@ -143,8 +143,9 @@ def read_bits(path, count=None):
     return np.array([[int(character) for character in line] for line in lines], dtype=int)
 
 
-def run_files(binary, params_file, input_file, output_file, seed=1):
-    """One run of a built testbench from an input file to a bits file."""
+def run_files(binary, params_file, input_file, output_file, seed=1, stages_file=None):
+    """One run of a built testbench from an input file to a bits file; stages_file gives each
+    stage its own gain, offset and threshold in place of the shared ones."""
     binary = Path(binary).resolve()
     if not binary.is_file():
         raise ModelError(f"{binary}: no such model binary, build it first")
@@ -152,18 +153,20 @@ def run_files(binary, params_file, input_file, output_file, seed=1):
         raise ModelError("seed must be a positive integer")
     arguments = [f"+params={Path(params_file).resolve()}", f"+input={Path(input_file).resolve()}",
                  f"+output={Path(output_file).resolve()}", f"+seed={int(seed)}"]
+    if stages_file is not None:
+        arguments.append(f"+stages={Path(stages_file).resolve()}")
     command = [_tool("vvp"), "-n", binary] if binary.suffix == ".vvp" else [binary]
     Path(output_file).unlink(missing_ok=True)
     _call(command + arguments, Path(output_file).resolve().parent, "model run")
 
 
-def run(binary, params_file, levels, slopes, seed, folder):
+def run(binary, params_file, levels, slopes, seed, folder, stages_file=None):
     """Bits of each sample, N x 14 with b13 (stage 1) first."""
     read_params(params_file)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_input(folder / "input.txt", levels, slopes)
-    run_files(binary, params_file, folder / "input.txt", folder / "bits.txt", seed)
+    run_files(binary, params_file, folder / "input.txt", folder / "bits.txt", seed, stages_file)
     return read_bits(folder / "bits.txt", np.asarray(levels).size)
 
 
