@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 from meas import enob_of_codes                                                              # noqa: E402
-from meas.weight_fit import fit_ramp_file, missing_codes, output_codes, write_ramp          # noqa: E402
+from meas.converter import codes as converter_codes, words_of_fit, write_words              # noqa: E402
+from meas.weight_fit import fit_ramp_file, missing_codes, write_ramp                        # noqa: E402
 import model_char                                                                           # noqa: E402
+import radix_bench                                                                          # noqa: E402
 import run as model                                                                         # noqa: E402
 
 FULL_SCALE_V = 0.25
@@ -52,9 +54,16 @@ def convert(binary, params_file, record, seed, folder, stages_file=None):
     return model.run(binary, params_file, levels, slopes, seed, folder, stages_file)
 
 
+def rtl_differences(words_file, bits_file, codes, params, folder):
+    """Codes of the converter's RTL that differ from its arithmetic on the same bits."""
+    rtl = radix_bench.replay(words_file, bits_file, folder, params["period_s"], params["decision_s"])
+    return int(np.count_nonzero(np.array(rtl) != codes))
+
+
 def speed_figures(binary, params, folder, cycles=SINE_CYCLES, stages_file=None):
-    """Fit the weights on the ramp, then the codes of the ramp, the sine and the near-DC sine.
-    stages_file, if given, draws each stage apart from the others."""
+    """Fit the weights on the ramp and download them as the converter's words, then its codes of
+    the ramp, the sine and the near-DC sine; the RTL converts the ramp and the sine again from
+    the same words. stages_file, if given, draws each stage apart from the others."""
     folder.mkdir(parents=True, exist_ok=True)
     params_file = folder / "params.txt"
     model.write_params(params_file, params)
@@ -64,20 +73,31 @@ def speed_figures(binary, params, folder, cycles=SINE_CYCLES, stages_file=None):
     ramp_bits = convert(binary, params_file, ramp, SEED["ramp"], folder / "ramp", stages_file)
     write_ramp(folder / "ramp.txt", ramp[0], ramp_bits)
     fit = fit_ramp_file(folder / "ramp.txt", FULL_SCALE_V, CODE_MID)
+    words = words_of_fit(fit)
+    write_words(folder / "words.txt", words)
 
-    figures = {"missing_codes": missing_codes(output_codes(fit.codes(ramp_bits)), ramp[0], FULL_SCALE_V),
+    ramp_codes = converter_codes(ramp_bits, words)
+    figures = {"missing_codes": missing_codes(ramp_codes, ramp[0], FULL_SCALE_V),
                "inl_lsb": fit.residual_max, "fit_rms_lsb": fit.residual_rms, "fit_cubic": fit.cubic}
+    differences = rtl_differences(folder / "words.txt", folder / "ramp" / "bits.txt", ramp_codes, params,
+                                  folder / "rtl_ramp")
     for name, record_cycles in (("enob", cycles), ("enob_dc", DC_CYCLES)):
         record = sine_record(record_cycles, period)
         bits = convert(binary, params_file, record, SEED["sine" if name == "enob" else "dc"], folder / name,
                        stages_file)
-        codes = output_codes(fit.codes(bits))
+        codes = converter_codes(bits, words)
         figures[name] = enob_of_codes(codes, record_cycles).enob
         np.savetxt(folder / f"{name}_codes.txt", codes, fmt="%d")
+        if name == "enob":
+            differences += rtl_differences(folder / "words.txt", folder / name / "bits.txt", codes, params,
+                                           folder / "rtl_sine")
+    figures["converter_differences"] = differences
     for k, weight in enumerate(fit.weights):
         figures[f"weight_b{13 - k}_lsb"] = weight
     figures["weight_offset_lsb"] = fit.offset
-    return figures, fit
+    for address, value in words.by_address():
+        figures[f"word_{address}"] = value
+    return figures, words
 
 
 # SWEEPS
@@ -89,7 +109,7 @@ def coherent_cycles(frequency, rate):
     return cycles, min(folded, RECORD - folded)
 
 
-def sweep_figures(binary, params, fit, folder):
+def sweep_figures(binary, params, words, folder):
     """ENOB of the calibrated model against input frequency and amplitude, one speed."""
     params_file = folder / "params.txt"
     period = params["period_s"]
@@ -98,11 +118,11 @@ def sweep_figures(binary, params, fit, folder):
         cycles, folded = coherent_cycles(megahertz * 1e6, 1 / period)
         bits = convert(binary, params_file, sine_record(cycles, period), SEED["sweep"], folder / "sweep")
         rows.append(("frequency", cycles / RECORD / period / 1e6, SINE_DBFS,
-                     enob_of_codes(output_codes(fit.codes(bits)), folded).enob))
+                     enob_of_codes(converter_codes(bits, words), folded).enob))
     for dbfs in SWEEP_DBFS:
         bits = convert(binary, params_file, sine_record(SINE_CYCLES, period, dbfs), SEED["sweep"], folder / "sweep")
         rows.append(("amplitude", SINE_CYCLES / RECORD / period / 1e6, dbfs,
-                     enob_of_codes(output_codes(fit.codes(bits)), SINE_CYCLES).enob))
+                     enob_of_codes(converter_codes(bits, words), SINE_CYCLES).enob))
     return rows
 
 
@@ -188,10 +208,10 @@ def main():
         binary = model.build(folder / "model_build")
         figures, sweeps = {}, {}
         for mode in params:
-            figures[mode], fit = speed_figures(binary, params[mode], folder / f"model_{mode}")
+            figures[mode], words = speed_figures(binary, params[mode], folder / f"model_{mode}")
             if sweeping:
-                sweeps[mode] = sweep_figures(binary, params[mode], fit, folder / f"model_{mode}")
-    except (OSError, ValueError, RuntimeError, model.ModelError) as error:
+                sweeps[mode] = sweep_figures(binary, params[mode], words, folder / f"model_{mode}")
+    except (OSError, ValueError, RuntimeError, model.ModelError, radix_bench.BenchError) as error:
         sys.exit(f"model_adc: {error}")
 
     for mode, values in params.items():
@@ -202,7 +222,12 @@ def main():
     for mode, values in figures.items():
         suffix = "" if mode == "fast" else "_lowpower"
         for name, value in values.items():
-            print(f"{name}{suffix} = {value:.4f}" if isinstance(value, float) else f"{name}{suffix} = {value}")
+            if name == "fit_cubic":
+                print(f"{name}_per_code2{suffix} = {value:.6e}")
+            elif isinstance(value, float):
+                print(f"{name}{suffix} = {value:.4f}")
+            else:
+                print(f"{name}{suffix} = {value}")
     for mode, rows in sweeps.items():
         write_sweep(folder / f"sweep_{mode}.csv", rows)
         for kind, megahertz, dbfs, enob in rows:

@@ -3,7 +3,7 @@ module radix_bench;
 
     localparam int STAGES = 14;
     localparam int MAX_SAMPLES = 8192;
-    localparam int CODE_DELAY = 9;   // falling edges from a sample to the one where its code is read
+    localparam int CODE_DELAY = 12;  // falling edges from a sample to the one where its code is read
     localparam int QUIET = 10;       // samples unchecked after a weight write, whose codes mix sets
     localparam int SEGMENT = 512;
     localparam real FULL_SCALE_V = 0.25;
@@ -29,12 +29,16 @@ module radix_bench;
         .code(code), .code_valid(code_valid)
     );
 
-    // WEIGHT SETS
-    localparam int NOMINAL = 0, OTHER = 1;
-    int sets [0:1][0:STAGES];
-    int weight [0:STAGES];
+    // WORD SETS
+    // Addresses 0 to 13 hold the weights, 14 the offset and 15 the cubic (2^-32 per code
+    // squared). Reset brings back the nominal set, whose cubic is zero.
+    localparam int WORDS = STAGES + 2;
+    localparam int CUBIC = STAGES + 1;
+    localparam int NOMINAL = 0, OTHER = 1, BENT = 2;
+    int sets [0:2][0:WORDS-1];
+    int weight [0:WORDS-1];
 
-    task automatic radix_weights(input int set, input real radix, input int offset_shift);
+    task automatic radix_weights(input int set, input real radix, input int offset_shift, input int cubic);
         real total;
         total = 0.0;
         for (int k = 0; k < STAGES; k++) begin
@@ -42,10 +46,11 @@ module radix_bench;
             total += sets[set][k];
         end
         sets[set][STAGES] = $rtoi($floor(32768.0 - total / 2.0 + 0.5)) + offset_shift;
+        sets[set][CUBIC] = cubic;
     endtask
 
     task automatic use_weights(input int set);
-        for (int k = 0; k <= STAGES; k++) weight[k] = sets[set][k];
+        for (int k = 0; k < WORDS; k++) weight[k] = sets[set][k];
     endtask
 
     // STIMULUS
@@ -110,18 +115,33 @@ module radix_bench;
     end
 
     // CODE CHECK
-    // Halves round up, as floor((sum + 128) / 256).
+    // s + c (s - 128)^3 in 1/256 code: x = s - 128 rounded to a quarter code and held within
+    // 1023 quarters, c rounded to 2^-28, c x in 2^-22, x^2 in 16 codes squared, and their product
+    // in 1/256 code. The other shifts floor, and halves of the last step round up.
+    function automatic int reference_code(input logic [STAGES-1:0] word);
+        longint sum, quarter, cubic, slope, square, correction;
+        int expected;
+        sum = weight[STAGES];
+        for (int k = 0; k < STAGES; k++) if (word[k]) sum += weight[k];
+        quarter = (sum - 32768 + 32) >>> 6;
+        if (quarter > 1023) quarter = 1023;
+        if (quarter < -1023) quarter = -1023;
+        cubic = (longint'(weight[CUBIC]) + 8) >>> 4;
+        slope = (cubic * quarter) >>> 8;
+        square = (quarter * quarter) >>> 8;
+        correction = (slope * square) >>> 10;
+        expected = int'((sum + correction + 128) >>> 8);
+        if (expected < 0) expected = 0;
+        if (expected > 255) expected = 255;
+        return expected;
+    endfunction
+
     task automatic check(input int sample);
         logic [STAGES-1:0] word;
-        longint total;
         int expected;
         if (sample < 0 || code_valid !== 1'b1 || falls < quiet_until) return;
         word = reference[sample];
-        total = weight[STAGES];
-        for (int k = 0; k < STAGES; k++) if (word[k]) total += weight[k];
-        expected = $rtoi($floor((total + 128.0) / 256.0));
-        if (expected < 0) expected = 0;
-        if (expected > 255) expected = 255;
+        expected = reference_code(word);
         checked++;
         seen[expected] = 1'b1;
         if ($isunknown(word) || $isunknown(code) || code !== expected[7:0]) begin
@@ -134,7 +154,7 @@ module radix_bench;
 
     // SEQUENCE
     task automatic write_weights(input int set);
-        for (int k = 0; k <= STAGES; k++) begin
+        for (int k = 0; k < WORDS; k++) begin
             @(negedge clk);
             weight_write = 1'b1;
             weight_address = 4'(k);
@@ -154,13 +174,25 @@ module radix_bench;
         repeat (samples) @(negedge clk);
     endtask
 
+    // A converter whose code_valid stays low after a reset would have none of its codes checked,
+    // so every reset must be followed by checked codes.
+    int checked_at_reset = 0;
+
     task automatic reset(input int cycles);
         rst_n = 1'b0;
         use_weights(NOMINAL);
         repeat (cycles) @(negedge clk);
         #(0.3 * half_ns);
         rst_n = 1'b1;
+        checked_at_reset = checked;
         repeat (4) @(negedge clk);
+    endtask
+
+    task automatic expect_codes_since_reset();
+        if (checked == checked_at_reset) begin
+            failures++;
+            $display("no valid code was checked after the reset");
+        end
     endtask
 
     initial begin : main
@@ -171,8 +203,9 @@ module radix_bench;
             $fatal(1);
         end
         half_ns = period_ns / 2.0;
-        radix_weights(NOMINAL, 1.6, 0);
-        radix_weights(OTHER, 1.55, 300);
+        radix_weights(NOMINAL, 1.6, 0, 0);
+        radix_weights(OTHER, 1.55, 300, 20000);
+        radix_weights(BENT, 1.6, -150, -12000);
         use_weights(NOMINAL);
         fork
             forever #(half_ns) clk = ~clk;
@@ -182,16 +215,20 @@ module radix_bench;
         write_weights(NOMINAL);
         run(SINE, SEGMENT);
         run(RAMP, SEGMENT);
+        expect_codes_since_reset();
         write_weights(OTHER);
         run(SINE, SEGMENT);
         run(RAMP, SEGMENT);
+        write_weights(BENT);
+        run(RAMP, SEGMENT);
 
-        // reset mid-run, released between edges, brings back the nominal weights
+        // reset mid-run, released between edges, brings back the nominal words
         @(posedge clk);
         #(0.6 * half_ns);
         reset(5);
         run(SINE, SEGMENT / 2);
         repeat (CODE_DELAY + 2) @(negedge clk);
+        expect_codes_since_reset();
 
         $display("failures = %0d", failures);
         $display("codes_checked = %0d", checked);

@@ -12,6 +12,8 @@ module radix_reset;
     logic        rst_n = 1'b0;
     real         vin = 0.0, vin_slope = 0.0;
     logic [13:0] bits;
+    logic        weight_write = 1'b0;
+    logic signed [17:0] weight_data = '0;
     logic [7:0]  code;
     logic        code_valid;
 
@@ -19,7 +21,7 @@ module radix_reset;
 
     radix_converter converter (
         .clk(clk), .rst_n(rst_n), .bits(bits),
-        .weight_write(1'b0), .weight_address(4'd0), .weight_data(18'sd0),
+        .weight_write(weight_write), .weight_address(4'd15), .weight_data(weight_data),
         .code(code), .code_valid(code_valid)
     );
 
@@ -98,6 +100,13 @@ module radix_reset;
         #(0.3 * half_ns);
         rst_n = 1'b1;
         released = 1'b1;
+
+        // a cubic word, so that the third-order path carries a value when the reset comes
+        repeat (3) @(negedge clk);
+        weight_write = 1'b1;
+        weight_data = 18'sd20000;
+        @(negedge clk);
+        weight_write = 1'b0;
 
         repeat (200) @(negedge clk);
         measure_depth(depth_before);

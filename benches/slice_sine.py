@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import enob_of_reconstruction, fit_line, fit_stage, least_margins, read_wrdata  # noqa: E402
-from meas import reconstruct, worst_over_bits                                            # noqa: E402
+from meas import bit_input_delays, launch_delays, reconstruct, worst_over_bits           # noqa: E402
 from meas.stage import GUARD, at, edges, held_points                                     # noqa: E402
 from tools.top_netlist import SUPPLY_GROUPS                                              # noqa: E402
 import stage_post                                                                        # noqa: E402
@@ -26,6 +26,7 @@ SINE_SAMPLES = 32
 SINE_CYCLES = 15
 SINE_DBFS = -0.5
 SINE_PHASE_DEG = 20.0
+CONSTRAINTS = ROOT / "flow/radix/constraint.sdc"
 
 DC_LEVELS = np.array([-0.95, -0.7, -0.4, -0.1, 0.15, 0.45, 0.75, 0.95]) * FULL_SCALE_V
 DC_ERROR_LSB = 2.0                 # largest calibrated error accepted before power is reported
@@ -192,8 +193,9 @@ def read_slice(folder):
     return read_wrdata(folder / "slice.dat", slice_vectors())
 
 
-def capture(raw, vdd, mode, conversions, with_margins=True):
-    """Bits of each conversion at their capture edges, and the least setup and hold of each bit.
+def capture(raw, vdd, mode, conversions, windows=None):
+    """Bits of each conversion at their capture edges and, given the converter's input delay
+    windows, the least setup and hold of each bit and its delays from its launching edges.
 
     Stage k holds sample n from half a period k after it and is captured half a period later:
     odd stages on the falling edge of clk, even stages on the rising edge."""
@@ -205,24 +207,38 @@ def capture(raw, vdd, mode, conversions, with_margins=True):
     if samples.size != conversions:
         raise ValueError("record too short for the conversions")
     bits = np.zeros((conversions, STAGES), dtype=int)
-    margins = {}
+    margins, launches = {}, {}
     for k in range(1, STAGES + 1):
-        wave = raw[f"v(b{STAGES - k})"]
-        edge_set = falls if k % 2 else rises
+        name = f"b{STAGES - k}"
+        wave = raw[f"v({name})"]
+        edge_set, launch_set = (falls, rises) if k % 2 else (rises, falls)
         targets = samples + (k + 1) * period / 2
         captures = np.array([edge_set[np.argmin(np.abs(edge_set - t))] for t in targets])
         if np.any(np.abs(captures - targets) > period / 4):
-            raise ValueError(f"record too short for the capture edges of b{STAGES - k}")
+            raise ValueError(f"record too short for the capture edges of {name}")
         bits[:, k - 1] = [1 if at(time, wave, edge) > vdd / 2 else 0 for edge in captures]
-        if not with_margins:
+        if windows is None:
             continue
         changes = np.sort(np.concatenate([edges(time, wave, vdd / 2, True), edges(time, wave, vdd / 2, False)]))
-        margins[f"b{STAGES - k}"] = least_margins(changes, captures)
-    if not with_margins:
+        margins[name] = least_margins(changes, captures)
+
+        # the launching edges of the record's conversions, and the one after them that ends the span
+        span = launch_set[(launch_set > captures[0] - period) & (launch_set < captures[-1] + period)]
+        if span.size != conversions + 1:
+            raise ValueError(f"record too short for the launching edges of {name}")
+        window = windows["odd" if k % 2 else "even"]
+        launches[name] = launch_delays(changes[changes < span[-1]], span[:-1], window.earliest, window.latest)
+    if windows is None:
         return bits, samples, None
     for name, margin in margins.items():
         print(f"{name}_setup_ns = {margin.setup * 1e9:.3f}")
         print(f"{name}_hold_ns = {margin.hold * 1e9:.3f}")
+    for name, launch in launches.items():
+        print(f"{name}_launch_min_ns = {launch.least * 1e9:.3f}")
+        print(f"{name}_launch_max_ns = {launch.largest * 1e9:.3f}")
+    print(f"launch_min_ns = {min(launch.least for launch in launches.values()) * 1e9:.3f}")
+    print(f"launch_max_ns = {max(launch.largest for launch in launches.values()) * 1e9:.3f}")
+    print(f"launch_outside_window = {sum(launch.outside for launch in launches.values())}")
     return bits, samples, worst_over_bits(margins)
 
 
@@ -307,6 +323,7 @@ def sine(vdd):
     period = PERIOD[mode]
     frequency = SINE_CYCLES / (SINE_SAMPLES * period)
     amplitude = FULL_SCALE_V * 10 ** (SINE_DBFS / 20)
+    windows = bit_input_delays(CONSTRAINTS)
     base = Path(os.environ["SIGNOFF_DIR"])
     model_thread, model_outcome = start_model(base / "model")
     folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
@@ -318,7 +335,7 @@ def sine(vdd):
 
     raw = read_slice(folders["slice"])
     print(f"timepoints = {raw['time'].size}")
-    bits, samples, worst = capture(raw, vdd, mode, SINE_SAMPLES)
+    bits, samples, worst = capture(raw, vdd, mode, SINE_SAMPLES, windows)
     codes = codes_of(bits, stage, inverse)
     enob = enob_of_reconstruction(codes, SINE_CYCLES, CODE_MID, 1)
     np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "codes.txt", np.column_stack([codes, bits]),
@@ -358,7 +375,7 @@ def lowpower(vdd):
     raw = read_slice(folders["slice"])
     print(f"timepoints = {raw['time'].size}")
     # a DC input leaves most bits standing, so their margins are read on the sine at 32 MS/s
-    bits, samples, _ = capture(raw, vdd, mode, DC_LEVELS.size, with_margins=False)
+    bits, samples, _ = capture(raw, vdd, mode, DC_LEVELS.size)
     codes = codes_of(bits, stage, inverse)
     expected = CODE_MID + CODE_MID * DC_LEVELS / FULL_SCALE_V
     for level, code in zip(DC_LEVELS, codes):

@@ -10,6 +10,11 @@ LEAST_LEVELS = 1024
 CUBIC_PASSES = 4
 
 
+class CalibrationError(ValueError):
+    """A whole ramp whose bits leave a weight undetermined: the converter it came from can't be
+    calibrated, as against a file or a call that is wrong."""
+
+
 class WeightFit(NamedTuple):
     weights: np.ndarray            # codes, b13 first
     offset: float                  # codes
@@ -115,7 +120,7 @@ def fit_weights(levels, bits, full_scale, mid=128.0, cubic=True):
     target = mid + mid * levels / full_scale
     basis = np.column_stack([b, np.ones(levels.size)])
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
-        raise ValueError("a bit never changes along the ramp, its weight is not determined")
+        raise CalibrationError("a bit never changes along the ramp, its weight is not determined")
 
     cubic_term = 0.0
     raw = target.copy()
@@ -138,11 +143,6 @@ def fit_ramp_file(path, full_scale, mid=128.0, cubic=True):
 
 
 # CODES
-def output_codes(values, bits=8):
-    """Rounded and saturated output codes."""
-    return np.clip(np.round(np.asarray(values, dtype=float)), 0, 2**bits - 1).astype(int)
-
-
 def missing_codes(codes, levels, full_scale, bits=8):
     """Codes that a ramp never reaches, the end codes among them. The ramp's input must pass
     full scale by at least one LSB at both ends, so that every code is asked for."""

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas import (enob_of_codes, enob_of_reconstruction, fit_line, fit_sine, fit_stage,
-                  least_margins, read_wrdata, reconstruct, worst_over_bits)
+                  launch_delays, least_margins, read_wrdata, reconstruct, worst_over_bits)
 
 CASES = Path(__file__).parent / "cases"
 SAMPLES = 32
@@ -158,6 +158,39 @@ def test_worst_over_bits_both_orders():
 def test_margins_without_usable_edge():
     with pytest.raises(ValueError):
         least_margins([10], [5, 15])
+
+
+# LAUNCH DELAYS
+
+def test_launch_delays():
+    assert launch_delays([2, 13, 24], [0, 10, 20, 30], 1, 5) == (2, 4, 0)
+    assert launch_delays([10, 12], [0, 10], 0, 5) == (0, 2, 0)
+
+
+def test_launch_delays_both_orders():
+    assert launch_delays([2, 14], [0, 10], 1, 5) == (2, 4, 0)
+    assert launch_delays([4, 12], [0, 10], 1, 5) == (2, 4, 0)
+
+
+def test_launch_delays_outside_window():
+    assert launch_delays([1, 13, 25, 32], [0, 10, 20, 30], 1.5, 4) == (1, 5, 2)
+    assert launch_delays([1.5, 14], [0, 10], 1.5, 4) == (1.5, 4, 0)
+
+
+def test_launch_delays_leave_out_changes_before_first_edge():
+    assert launch_delays([-3, 2, 15], [0, 10], 1, 5) == (2, 5, 0)
+
+
+@pytest.mark.parametrize("changes, launches, earliest, latest", [
+    ([-1], [0, 10], 1, 5),
+    ([], [0, 10], 1, 5),
+    ([2], [], 1, 5),
+    ([2, np.nan], [0, 10], 1, 5),
+    ([2], [0, 10], 5, 1),
+])
+def test_launch_delays_refusals(changes, launches, earliest, latest):
+    with pytest.raises(ValueError):
+        launch_delays(changes, launches, earliest, latest)
 
 
 # WRDATA READER

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 import slice_sine as bench  # noqa: E402
+from meas.constraints import Window  # noqa: E402
 
 VDD = 1.8
 FAST = bench.PERIOD["fast"]
@@ -16,6 +17,7 @@ STAGES = bench.STAGES
 RAMP = 0.1e-9
 DELAY = 1e-9
 GM = 120e-6
+WINDOWS = {"odd": Window(0.5e-9, 3e-9, True), "even": Window(0.5e-9, 3e-9, False)}
 
 Stage = namedtuple("Stage", "gain step offset")
 
@@ -65,6 +67,20 @@ def pattern(conversions=16, seed=7):
     return np.random.default_rng(seed).integers(0, 2, size=(conversions, STAGES))
 
 
+def with_pulse(raw, name, start, stop):
+    """raw with one bit inverted from start to stop"""
+    corners = [start - RAMP / 2, start + RAMP / 2, stop - RAMP / 2, stop + RAMP / 2]
+    time = np.union1d(raw["time"], corners)
+    changed = {key: np.interp(time, raw["time"], values) for key, values in raw.items()}
+    inside = (time >= corners[1]) & (time <= corners[2])
+    changed[name][inside] = VDD - changed[name][inside]
+    return changed
+
+
+def printed(out, pattern=r"\w+"):
+    return {key: float(value) for key, value in re.findall(rf"^({pattern}) = ([-0-9.]+)$", out, re.M)}
+
+
 def forward(r, stage):
     bits = []
     for _ in range(STAGES):
@@ -102,29 +118,35 @@ def test_steps_of_minus_side_mirror_around_half_volt():
 def test_capture_returns_bits_and_margins(capsys):
     bits_in = pattern()
     raw, samples = record(bits_in)
-    bits, found, worst = bench.capture(raw, VDD, "fast", len(bits_in))
+    bits, found, worst = bench.capture(raw, VDD, "fast", len(bits_in), WINDOWS)
     np.testing.assert_array_equal(bits, bits_in)
     assert found == pytest.approx(samples, abs=1e-15)
     assert worst.setup == pytest.approx(FAST / 2 - DELAY, abs=1e-12)
     assert worst.hold == pytest.approx(FAST / 2 + DELAY, abs=1e-12)
-    printed = dict(re.findall(r"^(b\d+_(?:setup|hold)_ns) = ([-0-9.]+)$", capsys.readouterr().out, re.M))
-    assert len(printed) == 2 * STAGES
+    out = capsys.readouterr().out
+    margins = printed(out, r"b\d+_(?:setup|hold)_ns")
+    assert len(margins) == 2 * STAGES
     for b in range(STAGES):
-        assert float(printed[f"b{b}_setup_ns"]) == pytest.approx(14.625)
-        assert float(printed[f"b{b}_hold_ns"]) == pytest.approx(16.625)
+        assert margins[f"b{b}_setup_ns"] == pytest.approx(14.625)
+        assert margins[f"b{b}_hold_ns"] == pytest.approx(16.625)
+    launches = printed(out, r"b\d+_launch_(?:min|max)_ns")
+    assert len(launches) == 2 * STAGES
+    assert set(launches.values()) == {1.0}
+    overall = printed(out)
+    assert (overall["launch_min_ns"], overall["launch_max_ns"], overall["launch_outside_window"]) == (1.0, 1.0, 0)
 
 
 def test_capture_reads_each_stage_on_its_own_edge():
     bits_in = pattern(seed=11)
     raw, _ = record(bits_in, window=2e-9)
-    bits, _, worst = bench.capture(raw, VDD, "fast", len(bits_in))
+    bits, _, worst = bench.capture(raw, VDD, "fast", len(bits_in), WINDOWS)
     np.testing.assert_array_equal(bits, bits_in)
     assert worst.hold == pytest.approx(2e-9, abs=1e-12)
 
 
 def test_change_at_capture_edge_leaves_no_margin():
     raw, _ = record(pattern(), delays={8: FAST / 2})
-    _, _, worst = bench.capture(raw, VDD, "fast", 16)
+    _, _, worst = bench.capture(raw, VDD, "fast", 16, WINDOWS)
     least, bit = min((worst.setup, worst.setup_bit), (worst.hold, worst.hold_bit))
     assert least < 1e-12
     assert bit == "b6"
@@ -133,14 +155,65 @@ def test_change_at_capture_edge_leaves_no_margin():
 def test_capture_refuses_record_without_enough_samples():
     raw, _ = record(pattern(8))
     with pytest.raises(ValueError, match="too short"):
-        bench.capture(raw, VDD, "fast", 8 + bench.LATENCY + 3)
+        bench.capture(raw, VDD, "fast", 8 + bench.LATENCY + 3, WINDOWS)
 
 
 def test_capture_refuses_record_cut_before_last_captures():
     raw, samples = record(pattern())
     keep = raw["time"] <= samples[-1] + 2 * FAST
     with pytest.raises(ValueError):
-        bench.capture({name: values[keep] for name, values in raw.items()}, VDD, "fast", 16)
+        bench.capture({name: values[keep] for name, values in raw.items()}, VDD, "fast", 16, WINDOWS)
+
+
+def test_capture_without_windows_reads_only_bits(capsys):
+    bits_in = pattern()
+    raw, _ = record(bits_in)
+    bits, _, worst = bench.capture(raw, VDD, "fast", len(bits_in))
+    np.testing.assert_array_equal(bits, bits_in)
+    assert worst is None
+    assert capsys.readouterr().out == ""
+
+
+# LAUNCH DELAYS
+
+@pytest.mark.parametrize("first, second", [(2.0, 4.0), (4.0, 2.0)])
+def test_launch_delays_of_each_stage_from_its_own_edge(capsys, first, second):
+    bits_in = pattern()
+    raw, _ = record(bits_in, delays={1: first * 1e-9, 2: second * 1e-9})
+    bench.capture(raw, VDD, "fast", len(bits_in), WINDOWS)
+    out = printed(capsys.readouterr().out)
+    assert (out["b13_launch_min_ns"], out["b13_launch_max_ns"]) == (first, first)
+    assert (out["b12_launch_min_ns"], out["b12_launch_max_ns"]) == (second, second)
+    assert (out["b11_launch_min_ns"], out["b0_launch_max_ns"]) == (1.0, 1.0)
+    assert (out["launch_min_ns"], out["launch_max_ns"]) == (1.0, 4.0)
+
+    # every change of the late stage in the record's conversions, the first one included
+    late = 0 if first > second else 1
+    assert out["launch_outside_window"] == 1 + np.count_nonzero(np.diff(bits_in[:, late]))
+
+
+def test_launch_changes_before_the_record_left_out(capsys):
+    raw, samples = record(pattern())
+    early = samples[0] - FAST / 2 + 0.2e-9
+    bench.capture(with_pulse(raw, "v(b13)", early, early + 0.2e-9), VDD, "fast", 16, WINDOWS)
+    out = printed(capsys.readouterr().out)
+    assert (out["b13_launch_min_ns"], out["launch_outside_window"]) == (1.0, 0)
+
+
+def test_launch_late_change_counted(capsys):
+    raw, samples = record(pattern())
+    late = samples[5] + FAST / 2 + 5e-9
+    bench.capture(with_pulse(raw, "v(b13)", late, late + 1e-9), VDD, "fast", 16, WINDOWS)
+    out = printed(capsys.readouterr().out)
+    assert (out["b13_launch_min_ns"], out["b13_launch_max_ns"]) == (1.0, 6.0)
+    assert out["launch_outside_window"] == 2
+
+
+def test_launch_refuses_bit_without_change():
+    raw, _ = record(pattern())
+    raw["v(b4)"] = np.full(raw["time"].size, VDD)
+    with pytest.raises(ValueError):
+        bench.capture(raw, VDD, "fast", 16, WINDOWS)
 
 
 # CODES

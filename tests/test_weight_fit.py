@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.weight_fit import (fit_ramp_file, fit_weights, missing_codes, output_codes, read_ramp,
+from meas.converter import codes, words_of_fit
+from meas.weight_fit import (CalibrationError, fit_ramp_file, fit_weights, missing_codes, read_ramp,
                              write_ramp)
 
 CASES = Path(__file__).parent / "cases"
@@ -83,7 +84,7 @@ def test_pipeline_ramp_calibrates_within_a_tenth_of_an_lsb():
     bits = pipeline_bits(levels, gain, step, offset)
     fit = fit_weights(levels, bits, FULL_SCALE, MID)
     assert fit.residual_rms < 0.1
-    assert missing_codes(output_codes(fit.codes(bits)), levels, FULL_SCALE) == 0
+    assert missing_codes(codes(bits, words_of_fit(fit)), levels, FULL_SCALE) == 0
 
 
 def test_detects_reversed_bit_order():
@@ -101,6 +102,18 @@ def test_refuses_short_or_unordered_ramps():
         fit_weights(levels[shuffled], bits[shuffled], FULL_SCALE, MID)
     with pytest.raises(ValueError, match="differ in length"):
         fit_weights(levels[:-1], bits, FULL_SCALE, MID)
+
+
+def test_a_bit_that_never_changes_cannot_be_calibrated():
+    levels, bits, _, _ = ramp(seed=6)
+    stuck = bits.copy()
+    stuck[:, 10] = 0
+    with pytest.raises(CalibrationError):
+        fit_weights(levels, stuck, FULL_SCALE, MID)
+    # a garbled call is not a die that can't be calibrated
+    with pytest.raises(ValueError) as refused:
+        fit_weights(levels[:500], bits[:500], FULL_SCALE, MID)
+    assert not isinstance(refused.value, CalibrationError)
 
 
 # RAMP FILE
@@ -168,6 +181,3 @@ def test_missing_codes_refuses_a_short_ramp_or_garbled_codes():
     with pytest.raises(ValueError):
         missing_codes(np.array([]), np.array([]), FULL_SCALE)
 
-
-def test_output_codes_round_and_saturate():
-    assert list(output_codes([-3.2, 0.49, 0.51, 127.5, 254.6, 300.0])) == [0, 0, 1, 128, 255, 255]

@@ -7,6 +7,9 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/radix_converter.sv
 export SYNTH_HDL_FRONTEND = slang
+# Booth multipliers in place of the stock Kogge-Stone carry map, whose adder trees for the cubic
+# term's products kept ABC busy for over ten minutes without an end.
+export SYNTH_OPERATIONS_ARGS = -booth
 export SDC_FILE = $(PROJECT_ROOT)/flow/radix/constraint.sdc
 
 # TIMING CORNERS
