@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 RUNS ?= build/signoff/slice
 
-.PHONY: all deps netlist test signoff slice sim plots crossed model radix flow sweeps clean
+.PHONY: all deps netlist test signoff slice sim plots crossed model radix flow sweeps mismatch clean
 
 all: netlist test
 
@@ -62,6 +62,26 @@ sweeps: deps netlist extracted
 	cat build/sweeps.log; exit $$status
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/plots.py sweeps build/sweeps $(SWEEP_CORNERS)
+
+# the model with each stage's gain, offset and threshold drawn from stage_gain's mismatch spread,
+# 20 draws in both speeds at tt and the worst corner; each run's figures, failures too, are kept
+# in doc/results/mismatch.txt. stage_gain's exit status also carries its rows, and the comparator
+# threshold row is still open, so the spread reader is what refuses a sample that did not run.
+MISMATCH_CORNERS ?= tt,ss_hot
+MISMATCH = build/mismatch_work
+mismatch: deps netlist extracted
+	mkdir -p doc/results $(MISMATCH)
+	rm -rf $(MISMATCH)/model_mismatch $(MISMATCH)/spread_*.csv
+	( $(SIGNOFF) sim signoff/slice.toml stage_gain --corner $(MISMATCH_CORNERS) --samples 10 -j 3 \
+		--out $(MISMATCH)/stage_gain; echo "stage_gain exit status $$?"; \
+	for corner in $$(echo $(MISMATCH_CORNERS) | tr , ' '); do \
+		$(PYTHON) tools/stage_spread.py $(MISMATCH)/stage_gain $$corner || exit 1; \
+	done; \
+	$(SIGNOFF) sim benches/model_mismatch.toml model_mismatch --corner $(MISMATCH_CORNERS) -j 1 \
+		--out $(MISMATCH)/model_mismatch ) > $(MISMATCH)/mismatch.log 2>&1; status=$$?; \
+	$(PYTHON) tools/record_mismatch.py $(MISMATCH)/model_mismatch "$(MISMATCH_CORNERS)" $$status \
+		$(MISMATCH)/mismatch.log >> doc/results/mismatch.txt; \
+	cat $(MISMATCH)/mismatch.log; exit $$status
 
 plots: deps
 	$(PYTHON) -m pip install -q matplotlib

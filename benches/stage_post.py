@@ -56,12 +56,13 @@ def gain(folder):
             middle = threshold(r_in, d)
         else:
             # one decision over the whole range: the slope still gives the gain, and the
-            # threshold lies beyond the widest level
+            # threshold lies beyond the widest level, above them all when every decision is -1
             gain = fit_line(r_in, r_out).gm
-            middle = max(abs(r) for r in r_in)
+            middle = max(abs(r) for r in r_in) * (1 if d[0] < 0 else -1)
         print(f"gain = {gain:.5f}")
         print(f"gain{suffix}_mode = {gain:.5f}")
         print(f"threshold_pct = {100 * abs(middle) / STAGE_RANGE[mode]:.3f}")
+        print(f"threshold{suffix}_ua = {middle * 1e6:.4f}")
         print(f"cm_gain{suffix} = {common_mode_gain(points, 0.05 * STAGE_RANGE[mode]):.4f}")
 
         # switch overdrive at the largest input side, read at the end of tracking

@@ -1,4 +1,4 @@
-// Corner parameters of the slice model, read once from the file named by +params=FILE.
+// Corner parameters of the slice model, read once from the files named by +params and +stages.
 `timescale 1ns / 1ps
 
 package model_parameters;
@@ -23,6 +23,12 @@ package model_parameters;
   real stage_memory;
   real stage_noise_a;
   real stage_limit_a;
+
+  // Each stage's own gain, offset and threshold, the shared ones unless +stages=FILE is given.
+  localparam int STAGE_COUNT = 14;
+  real stage_gains[1:STAGE_COUNT];
+  real stage_offsets_a[1:STAGE_COUNT];
+  real stage_thresholds_a[1:STAGE_COUNT];
 
   int unsigned seed = 1;
   bit loaded = 0;
@@ -141,6 +147,13 @@ package model_parameters;
     return i == text.len();
   endfunction
 
+  function automatic bit is_index(input string text);
+    if (text.len() == 0) return 0;
+    for (int i = 0; i < text.len(); i++)
+      if (!is_digit(text[i])) return 0;
+    return 1;
+  endfunction
+
   // Value of a field already checked by is_number.
   function automatic real number(input string text);
     real value;
@@ -148,6 +161,54 @@ package model_parameters;
     void'($sscanf(text, "%f", value));
     return value;
   endfunction
+
+  // One row a stage, in any order: the stage's index from 1 (stage 1 holds b13), then its
+  // gain, offset and threshold, the last two in A.
+  task automatic load_stages(input string file_name);
+    string line, text, index;
+    int file, stage, line_number, rows;
+    real values[3];
+    bit [STAGE_COUNT:1] seen;
+
+    file = $fopen(file_name, "r");
+    if (file == 0) $fatal(1, "model: cannot open stages file %s", file_name);
+
+    // READ STAGE ROWS
+    seen = '0;
+    rows = 0;
+    line_number = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      text = strip_comment(line);
+      if (field_count(text) == 0) continue;
+      if (field_count(text) != 4 || !is_index(field(text, 0)) || !is_number(field(text, 1))
+          || !is_number(field(text, 2)) || !is_number(field(text, 3)))
+        $fatal(1, "model: %s line %0d is not 'stage gain offset_a threshold_a': %s",
+               file_name, line_number, text);
+      index = field(text, 0);
+      stage = index.atoi();
+      if (stage < 1 || stage > STAGE_COUNT)
+        $fatal(1, "model: %s line %0d: stage %0d is not one of 1 to %0d", file_name, line_number,
+               stage, STAGE_COUNT);
+      if (seen[stage])
+        $fatal(1, "model: %s line %0d: stage %0d given twice", file_name, line_number, stage);
+      for (int i = 0; i < 3; i++) begin
+        values[i] = number(field(text, i + 1));
+        // An exponent past the range of a real reads as infinity.
+        if (!(values[i] - values[i] == 0.0))
+          $fatal(1, "model: %s line %0d: a value is not finite", file_name, line_number);
+      end
+      seen[stage] = 1;
+      rows++;
+      stage_gains[stage] = values[0];
+      stage_offsets_a[stage] = values[1];
+      stage_thresholds_a[stage] = values[2];
+    end
+    $fclose(file);
+
+    if (rows != STAGE_COUNT)
+      $fatal(1, "model: %s holds %0d stage rows, %0d expected", file_name, rows, STAGE_COUNT);
+  endtask
 
   // Every module calls this at time 0; only the first call reads the file.
   task automatic load();
@@ -200,6 +261,13 @@ package model_parameters;
     if (th_noise_v < 0.0 || stage1_noise_a < 0.0 || stage_noise_a < 0.0)
       $fatal(1, "model: noise entries must not be negative");
     if (!(stage_limit_a > 0.0)) $fatal(1, "model: stage_limit_a must be positive");
+
+    for (int k = 1; k <= STAGE_COUNT; k++) begin
+      stage_gains[k] = stage_gain;
+      stage_offsets_a[k] = stage_offset_a;
+      stage_thresholds_a[k] = stage_threshold_a;
+    end
+    if ($value$plusargs("stages=%s", file_name)) load_stages(file_name);
     loaded = 1;
   endtask
 

@@ -76,6 +76,60 @@ def write_params(path, values):
     Path(path).write_text("".join(f"{name} {values[name]!r}\n" for name in NAMES))
 
 
+# STAGES FILE
+
+STAGE_COLUMNS = ["gain", "offset_a", "threshold_a"]
+INDEX = re.compile(r"[0-9]+$")
+
+
+def shared_stages(values):
+    """Rows of a stages file that repeat a parameter file's shared gain, offset and threshold."""
+    row = [values["stage_gain"], values["stage_offset_a"], values["stage_threshold_a"]]
+    return np.tile(np.asarray(row, dtype=float), (STAGES, 1))
+
+
+def check_stages(stages, source="stages"):
+    stages = np.asarray(stages, dtype=float)
+    if stages.shape != (STAGES, len(STAGE_COLUMNS)):
+        raise ModelError(f"{source}: {STAGES} rows of {', '.join(STAGE_COLUMNS)} expected, "
+                         f"got shape {stages.shape}")
+    if not np.all(np.isfinite(stages)):
+        raise ModelError(f"{source}: every value must be a finite number")
+    return stages
+
+
+def read_stages(path):
+    """Gain, offset and threshold of each stage, row k - 1 for stage k."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such stages file")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if (len(fields) != 4 or not INDEX.match(fields[0])
+                or not all(NUMBER.match(field) for field in fields[1:])):
+            raise ModelError(f"{path} line {number} is not 'stage gain offset_a threshold_a': {line.strip()}")
+        stage = int(fields[0])
+        if not 1 <= stage <= STAGES:
+            raise ModelError(f"{path} line {number}: stage {stage} is not one of 1 to {STAGES}")
+        if stage in rows:
+            raise ModelError(f"{path} line {number}: stage {stage} given twice")
+        rows[stage] = [float(field) for field in fields[1:]]
+    if len(rows) != STAGES:
+        raise ModelError(f"{path} holds {len(rows)} stage rows, {STAGES} expected")
+    return check_stages([rows[stage] for stage in range(1, STAGES + 1)], str(path))
+
+
+def write_stages(path, stages):
+    stages = check_stages(stages, str(path))
+    lines = ["# stage " + " ".join(STAGE_COLUMNS) + "\n"]
+    lines += [f"{k} " + " ".join(repr(value) for value in row) + "\n"
+              for k, row in enumerate(stages.tolist(), 1)]
+    Path(path).write_text("".join(lines))
+
+
 # BUILD
 
 def _tool(name):
@@ -163,6 +217,8 @@ def run_files(binary, params_file, input_file, output_file, seed=1, stages_file=
 def run(binary, params_file, levels, slopes, seed, folder, stages_file=None):
     """Bits of each sample, N x 14 with b13 (stage 1) first."""
     read_params(params_file)
+    if stages_file is not None:
+        read_stages(stages_file)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_input(folder / "input.txt", levels, slopes)
@@ -186,6 +242,7 @@ def main(argv=None):
     running.add_argument("input", help="input record")
     running.add_argument("output", help="bits, one line a sample, b13 first")
     running.add_argument("--seed", type=int, default=1)
+    running.add_argument("--stages", help="file of each stage's own gain, offset and threshold")
 
     checking = commands.add_parser("check", help="read a parameter file and print its values")
     checking.add_argument("params")
@@ -195,8 +252,10 @@ def main(argv=None):
         if arguments.command == "build":
             print(build_icarus(arguments.folder) if arguments.icarus else build(arguments.folder))
         elif arguments.command == "run":
+            if arguments.stages is not None:
+                read_stages(arguments.stages)
             run_files(arguments.binary, arguments.params, arguments.input, arguments.output,
-                      arguments.seed)
+                      arguments.seed, arguments.stages)
             print(f"{len(read_bits(arguments.output))} samples in {arguments.output}")
         else:
             for name, value in read_params(arguments.params).items():

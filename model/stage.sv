@@ -36,10 +36,10 @@ module stage #(
       input_noise = model_noise::advance(input_noise);
       held += stage1_noise_a * model_noise::gaussian(input_noise);
     end
-    d = held > stage_threshold_a;
+    d = held > stage_thresholds_a[INDEX];
 
     output_noise = model_noise::advance(output_noise);
-    residue = stage_gain * held + stage_a3_per_a2 * held * held * held + stage_offset_a
+    residue = stage_gains[INDEX] * held + stage_a3_per_a2 * held * held * held + stage_offsets_a[INDEX]
             - (d ? stage_step_a : -stage_step_a) + stage_memory * held_previous
             + stage_noise_a * model_noise::gaussian(output_noise);
     if (residue > stage_limit_a) residue = stage_limit_a;
