@@ -1,7 +1,8 @@
-import math
 import re
 from pathlib import Path
 from typing import NamedTuple
+
+from .wrdata import finite_number
 
 STAGES = 14
 CLOCK = "clk"
@@ -84,13 +85,7 @@ def ports(word, variables):
 def number(word, variables):
     if word.startswith("$") and word[1:] in variables:
         word = variables[word[1:]]
-    try:
-        value = float(word)
-    except ValueError:
-        raise ValueError(f"{word!r} is not a delay in ns") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{word!r} is not a delay in ns")
-    return value
+    return finite_number(word, "set_input_delay on the bits")
 
 
 # BIT INPUT DELAYS

@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from .weight_fit import bits_matrix
+
 STAGES = 14
 WORD_BITS = 18
 SUM_BITS = WORD_BITS + 4
@@ -93,20 +95,11 @@ def read_words(path):
 
 
 # ARITHMETIC
-def _bits(bits):
-    b = np.asarray(bits)
-    if b.ndim != 2 or b.shape[1] != STAGES or b.shape[0] == 0:
-        raise ValueError(f"bits must be an N x {STAGES} matrix")
-    if not np.all((b == 0) | (b == 1)):
-        raise ValueError("bits must be 0 or 1")
-    return b.astype(np.int64)
-
-
 def totals(bits, words):
     """s + c (s - 128)^3 + 1/2 code in 1/256 code, before the final shift, bit for bit with the
     converter's registers; a sum that its registers would wrap is refused."""
     weights = np.array(words.weights, dtype=np.int64)
-    weighted = _bits(bits) @ weights + words.offset
+    weighted = bits_matrix(bits).astype(np.int64) @ weights + words.offset
     if np.any(np.abs(weighted) >= 2 ** (SUM_BITS - 2)):
         raise ValueError("a weighted sum leaves the converter's sum register")
     quarter = (weighted - MID * CODE_UNITS + 2 ** (QUARTER_SHIFT - 1)) >> QUARTER_SHIFT

@@ -24,7 +24,7 @@ class WeightFit(NamedTuple):
     residual_max: float
 
     def raw(self, bits):
-        return _bits_matrix(bits) @ self.weights + self.offset
+        return bits_matrix(bits) @ self.weights + self.offset
 
     def codes(self, bits):
         """Calibrated codes before rounding."""
@@ -37,7 +37,7 @@ class Ramp(NamedTuple):
     bits: np.ndarray               # N x 14, b13 first
 
 
-def _bits_matrix(bits):
+def bits_matrix(bits):
     b = np.asarray(bits)
     if b.ndim != 2 or b.shape[1] != STAGES or b.shape[0] == 0:
         raise ValueError(f"bits must be an N x {STAGES} matrix")
@@ -49,7 +49,7 @@ def _bits_matrix(bits):
 # RAMP FILE
 def write_ramp(path, levels, bits):
     levels = np.asarray(levels, dtype=float)
-    b = _bits_matrix(bits).astype(int)
+    b = bits_matrix(bits).astype(int)
     if levels.ndim != 1 or levels.size != b.shape[0]:
         raise ValueError("levels and bits differ in length")
     with open(path, "w") as out:
@@ -105,7 +105,7 @@ def fit_weights(levels, bits, full_scale, mid=128.0, cubic=True):
     linear least squares with the cubic's regressor taken from the previous pass.
     """
     levels = np.asarray(levels, dtype=float)
-    b = _bits_matrix(bits)
+    b = bits_matrix(bits)
     if levels.ndim != 1 or levels.size != b.shape[0]:
         raise ValueError("levels and bits differ in length")
     if not np.all(np.isfinite(levels)):

@@ -27,7 +27,7 @@ def test_inline_ports_and_one_delay_for_both_limits():
 @pytest.mark.parametrize("name, message", [
     ("constraint_missing.sdc", "cannot read"),
     ("empty.txt", "no -min"),
-    ("constraint_garbled_delay.sdc", "not a delay"),
+    ("constraint_garbled_delay.sdc", "is not a number"),
     ("constraint_no_min.sdc", "bits\\[12\\] has no -min"),
     ("constraint_min_above_max.sdc", "-min 4.8 above -max 4.5"),
     ("constraint_wrong_edge.sdc", "falling edge"),

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -15,24 +14,6 @@ WARMUP = 8  # conversions of the first sample before a record
 LEVELS = np.linspace(-1.0, 1.0, 21) * FULL_SCALE_V
 BAD_FILES = ["model_missing_name.txt", "model_repeated_name.txt", "model_unknown_name.txt",
              "model_garbled_value.txt", "model_truncated.txt", "model_late_decision.txt"]
-
-
-def require(tool):
-    # A missing simulator fails the test, it is never a skip.
-    assert shutil.which(tool), f"{tool} is not installed"
-
-
-@pytest.fixture(scope="session")
-def verilator_binary(tmp_path_factory):
-    require("verilator")
-    return model.build(tmp_path_factory.mktemp("verilator"))
-
-
-@pytest.fixture(scope="session")
-def icarus_image(tmp_path_factory):
-    require("iverilog")
-    require("vvp")
-    return model.build_icarus(tmp_path_factory.mktemp("icarus"))
 
 
 def input_volts(bits, params, offset=0.0):

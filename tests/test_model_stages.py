@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -14,24 +13,6 @@ FULL_SCALE_V = 0.25
 WARMUP = 8  # conversions of the first sample before a record
 BAD_FILES = ["model_stages_garbled.txt", "model_stages_short.txt", "model_stages_repeated.txt",
              "model_stages_outside.txt", "model_stages_huge.txt", "model_stages_columns.txt"]
-
-
-def require(tool):
-    # A missing simulator fails the test, it is never a skip.
-    assert shutil.which(tool), f"{tool} is not installed"
-
-
-@pytest.fixture(scope="session")
-def verilator_binary(tmp_path_factory):
-    require("verilator")
-    return model.build(tmp_path_factory.mktemp("verilator"))
-
-
-@pytest.fixture(scope="session")
-def icarus_image(tmp_path_factory):
-    require("iverilog")
-    require("vvp")
-    return model.build_icarus(tmp_path_factory.mktemp("icarus"))
 
 
 def short_record():
