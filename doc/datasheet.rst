@@ -8,8 +8,9 @@ clk, a degenerated V/I turns the held voltage into a current, and fourteen
 identical radix-1.6 switched-current stages resolve one bit each. The bits
 leave the slice as they are decided. A synthesisable radix converter captures
 them, lines up the fourteen bits of each sample and forms the 8-bit code from
-weights that an offline least-squares fit finds on a DC ramp. The speed pin
-selects 32 MS/s, or 8 MS/s at a quarter of the bias current.
+weights, an offset and a third-order term that an offline least-squares fit
+finds on a DC ramp. The speed pin selects 32 MS/s, or 8 MS/s at a quarter of
+the bias current.
 
 Every figure below names where it comes from. "Extracted" is the drawn stage
 and comparator simulated from their extracted netlists, "schematic" is the
@@ -107,7 +108,8 @@ and then stands for one whole period, until the same stage decides the next
 sample. It is captured half a period after the launching edge: odd stages
 (b13, b11, ..., b1) on the falling edge of clk, even stages (b12, ..., b0) on
 the rising edge. The radix converter's constraints give each bit an input
-delay of 1.4 ns to 4.5 ns from its launching edge.
+delay of 0.8 ns to 6.0 ns from its launching edge, a window wider than the
+decision delays that the whole slice shows at its corners.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +138,17 @@ Radix converter
 
 The converter (rtl/radix_converter.sv) captures each bit on its edge, adds
 the weights of each pair of stages to the sample's partial sum as the pair
-arrives, so that each cycle holds one three-term addition, and rounds and
-saturates the sum to 8 bits.
+arrives, so that each cycle holds one three-term addition, applies the
+third-order term to the sum s, and rounds and saturates the result to 8
+bits::
+
+    code = round(s + c (s - 128)^3), s = b13 w13 + ... + b0 w0 + offset
+
+The term is formed in fixed point (s - 128 rounded to a quarter code and
+held within 256 codes, c rounded to 2^-28 per code squared), which keeps its
+error under 0.05 code over the whole range for any c up to 6e-6 per code
+squared (``tests/test_converter.py``). The fit gives 9.2e-7 and 4.6e-7 at
+tt without noise in fast and low-power mode.
 
 .. list-table::
    :header-rows: 1
@@ -160,22 +171,22 @@ saturates the sum to 8 bits.
      - Writes weight_data to weight_address on a rising edge.
    * - weight_address
      - 4
-     - 0 to 13 select w0 to w13, 14 the offset.
+     - 0 to 13 select w0 to w13, 14 the offset, 15 the cubic c.
    * - weight_data
      - 18
-     - Signed weight in 1/256 of a code.
+     - Signed word: a weight or the offset in 1/256 of a code, the cubic in
+       2^-32 per code squared.
    * - code
      - 8
-     - round(b13 w13 + ... + b0 w0 + offset), saturated to 0 and 255.
+     - round(s + c (s - 128)^3), saturated to 0 and 255.
    * - code_valid
      - 1
      - High once the pipeline holds whole samples after reset.
 
-A code in flight while a weight is written is formed with both the old and
-the new weight, so the ten codes after a write are not to be used. Calibration
-must write its weights again after every reset. The converter applies the
-fit's weights and offset; the fit's third-order term is reported with the
-weights and is not applied in logic.
+A code in flight while a word is written is formed with both the old and
+the new word, so the ten codes after a write are not to be used. Reset loads
+the nominal radix-1.6 weights and a cubic of zero, so calibration must write
+its words again after every reset.
 
 Calibration
 -----------
@@ -186,8 +197,13 @@ weights, the offset and a third-order term on the ramp's bits against its
 input levels, then refers the result to codes (128 codes to the peak). It
 refuses a ramp file that is missing, truncated or garbled, a ramp shorter
 than 1024 levels or out of order, and a reversed bit order. model_adc runs
-this procedure on the model at each corner and speed and prints the weights
-it found (``weight_b13_lsb`` to ``weight_b0_lsb``, ``weight_offset_lsb``).
+this procedure on the model at each corner and speed, prints the weights it
+found (``weight_b13_lsb`` to ``weight_b0_lsb``, ``weight_offset_lsb``,
+``fit_cubic_per_code2``), rounds them to the converter's words
+(``word_0`` to ``word_15``, written to ``words.txt`` in its run folder) and
+forms its codes from those words with the converter's own arithmetic. A ramp
+on which a bit never changes leaves that bit's weight undetermined, and the
+fit refuses it as a converter it cannot calibrate.
 
 Performance
 -----------

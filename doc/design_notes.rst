@@ -347,6 +347,54 @@ Bench-time table failed on the logic benches
    not ngspice. A command run with no deck now shows a dash; a deck bench
    with no deck still fails.
 
+Model ENOB scored a correction that the converter did not make
+   model_adc formed its codes in floating point as s + c (s - 128)^3, with
+   the weight fit's third-order term c, while the radix converter formed
+   only the weighted sum s, and nothing turned the fitted weights into the
+   converter's 18-bit words. Rounded to words and put through the converter,
+   the sine at tt read 6.825 bit where the row printed 6.962. The converter
+   now applies the term in logic from a cubic word written at address 15,
+   model_adc writes the words of its corner and speed (``words.txt``) and
+   forms every ENOB and missing-code figure with the converter's integer
+   arithmetic (``meas/converter.py``), and the converter's RTL converts the
+   same ramp and sine in Icarus from the same words. The rows
+   ``converter_rtl`` and ``converter_rtl_lowpower`` hold the codes that
+   differ at zero. At tt the sine now reads 6.956 bit (``signoff sim`` of
+   model_adc at tt on this change, before the CI run below).
+
+Stock flow did not finish synthesis of the third-order term
+   The first converter with the term took over ten minutes in ABC's generic
+   mapping pass and was stopped there. The stock flow maps every carry chain
+   to a Kogge-Stone network, and the adder trees of a 19 x 22 product in
+   that form did not come through ABC. Booth multipliers in place of the
+   Kogge-Stone map (``SYNTH_OPERATIONS_ARGS = -booth`` in
+   ``flow/radix/config.mk``) synthesised in seconds, but the flow then took
+   14.6 minutes (10 of them in detailed routing, 4291 cells) against its
+   20-minute limit, with 1.09 ns of setup slack at the slow corner. The
+   products were cut to what a term within 0.05 code needs for any cubic up
+   to 6e-6 per code squared (c rounded to 2^-28, c x to 2^-22 per code, x^2
+   to 16 codes squared), which gave 9.2 minutes and 1.40 ns on a path from
+   the last product through the sum. The final sum now has a register stage
+   of its own, so the code leaves the converter twelve rising edges after
+   its sample, not nine.
+
+radix_bench passed a converter whose code_valid never rose after a reset
+   radix_bench checks only codes flagged valid, so a converter that never
+   raised code_valid again after a reset would have shown no failure, only
+   fewer checked codes. Every reset in the bench must now be followed by
+   checked codes, or it counts a failure. The deliberate test bug
+   ``tests/faults/valid_stuck_after_reset.patch`` (a fill counter without
+   reset) gives one failure (``tests/test_converter.py``).
+
+Bit input delays copied from one run
+   The converter's constraint file held the decision delays of one fast-mode
+   slice_sine run without mismatch (1.4 and 4.5 ns) as the bits' input
+   delays, so a slower or faster decision at another corner would have left
+   timing that no check compared with the slice. The window is now 0.8 to
+   6.0 ns, a constant with margin, and slice_sine reads it from the
+   constraint file and counts every bit change outside it at every corner
+   (``launch_outside_window``, held at zero by the row ``bit_launch_window``).
+
 Open
 ----
 
@@ -377,6 +425,55 @@ Comparator threshold of one mismatch sample in low power
    The lever left is the low-power gain ahead of the latch: a larger sense
    signal at low power, or switched degeneration of M1, M2 and the copies
    there. The row stands in the pending list with this figure.
+
+Model mismatch draws
+   ``make mismatch`` of be0f80c (doc/results/mismatch.txt) ran stage_gain's
+   ten mismatch samples at tt and ss_hot, took the standard deviation of
+   each stage's gain, output offset and signed threshold in each speed, and
+   drew the model's fourteen stages from Gaussians of that spread around
+   the corner's characterised values, 20 fixed draws in both speeds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, speed
+        - Sigma of gain, offset, threshold
+        - Least / mean ENOB
+        - Draws with missing codes
+        - Draws not calibrated
+      * - tt, fast
+        - 0.0105, 3.83 uA, 2.92 uA
+        - 6.94 / 6.96
+        - 0
+        - 0
+      * - tt, low power
+        - 0.0208, 1.74 uA, 1.35 uA
+        - 6.20 / 6.25
+        - 2 (draws 6 and 14)
+        - 1 (draw 17)
+      * - ss_hot, fast
+        - 0.0089, 3.41 uA, 1.85 uA
+        - 6.89 / 6.91
+        - 0
+        - 0
+      * - ss_hot, low power
+        - 0.0192, 1.55 uA, 1.42 uA
+        - 6.05 / 6.10
+        - 3 (draws 6, 7 and 14)
+        - 1 (draw 17)
+
+   Fast mode keeps every code in every draw and loses at most 0.03 bit to
+   mismatch. Low power loses codes in up to 3 of 20 draws, and in draw 17
+   stage 10's offset (about -2.2 sigma) keeps stage 11's residue below its
+   threshold over the whole ramp, so b3 never changes, the fit cannot
+   determine its weight and refuses the ramp. The low-power threshold
+   spread is set mostly by mismatch sample 8 (without it sigma falls from
+   1.35 to 0.70 uA at tt), the same sample that holds the comparator
+   threshold row open, and the signed threshold is read as the bracket edge
+   farther from zero, so the spread is a pessimistic one. The stage's step
+   is not drawn. The missing_codes row holds fast mode only, so no row
+   fails on these draws; they are recorded with the comparator threshold
+   row that stands open.
 
 Crossed corners
    Beyond the four locked corners, ``make crossed`` runs each block's

@@ -9,7 +9,10 @@ none, and the test or run that covers it. The second reading's cases are
 numbered 10 to 14. The first landing's figures were then reviewed (cases 15
 to 19), and the revision of the architecture that followed was reviewed by a
 reader who had no part in it (cases 20 to 23, findings 10 to 13 of that
-review).
+review). The second landing was read by four readers who ran single benches
+in their own copies, and the revision that followed by one more. Cases 24 to
+29 are their findings 15 to 17, 23 and 28 and one of the lesser findings
+(24), those on calibration, the converter and the model.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +223,63 @@ review).
      - The sum uses the gain that frontend_noise measures at the same corner.
      - frontend_noise prints ``noise_stage_gain``; ``tests/test_noise.py``
        checks gains of 1.5 and 1.6.
+   * - 24
+     - The enob row scored the fit's third-order term in floating point,
+       which the converter did not apply. Through the converter's own words
+       the sine at tt read 6.825 bit, not 6.962.
+     - serious
+     - The converter applies code = s + c (s - 128)^3 with c downloaded
+       like the weights, and every model ENOB and missing-code figure comes
+       from the converter's arithmetic on the downloaded words.
+     - model_adc at every corner prints ``enob``, ``enob_lowpower`` and
+       ``missing_codes`` from ``meas/converter.py``, and
+       ``converter_differences`` (both speeds), the codes of the RTL in
+       Icarus that differ from that arithmetic on the same ramp and sine,
+       held at zero by the rows ``converter_rtl`` and
+       ``converter_rtl_lowpower``; ``tests/test_converter.py``.
+   * - 25
+     - Nothing turned the fitted weights into the converter's 18-bit words,
+       and radix_bench checked only a nominal radix-1.6 set and one at 1.55.
+     - serious
+     - model_adc writes its corner's words (``words.txt``, 1/256 code a
+       unit, the cubic in 2^-32 per code squared) and downloads them into
+       the RTL through the write port.
+     - The rows of case 24; ``tests/test_converter.py`` (words of a known
+       fit, refused words files, RTL against the arithmetic on random words
+       and bits).
+   * - 26
+     - The constraint file's bit input delays came from one fast-mode run
+       without mismatch, and nothing compared them with the slice again.
+     - moderate
+     - A constant window with margin (0.8 to 6.0 ns from the launching
+       edge), read by slice_sine from the constraint file.
+     - slice_sine at every corner prints each bit's launch delays and
+       ``launch_outside_window``, held at zero by the row
+       ``bit_launch_window``; ``tests/test_constraints.py``.
+   * - 27
+     - The model gave all fourteen stages the corner's one set of values, so
+       no figure showed what a bad mismatch draw does to the codes.
+     - moderate
+     - Each stage can take its own gain, offset and threshold (``+stages``),
+       drawn from the spread of stage_gain's ten mismatch samples at the
+       same corner and speed.
+     - ``make mismatch``: 20 fixed draws at tt and ss_hot in both speeds,
+       recorded in ``doc/results/mismatch.txt`` (see the design notes,
+       "Model mismatch draws").
+   * - 28
+     - Without the third-order term the converter's noise-free 7.58 bit at
+       tt leaves the enob row no room for 0.42 LSB of noise.
+     - serious
+     - The term in the converter (case 24). Through the converter's
+       arithmetic the noise-free figure at tt is 7.878 bit (design notes,
+       "Model ENOB held below 7.0 bits by the sampled noise").
+     - model_adc's ``enob`` through the converter's arithmetic at every
+       corner.
+   * - 29
+     - radix_bench passed a converter whose code_valid never rose again
+       after a reset.
+     - moderate
+     - Every reset in the bench must be followed by checked codes.
+     - ``tests/test_converter.py`` applies the deliberate test bug
+       ``tests/faults/valid_stuck_after_reset.patch`` to a copy and expects
+       a failure.

@@ -61,6 +61,10 @@ converter's bench and reset test, `make flow` takes it through the stock
 flow, and `make sweeps` runs the model's ENOB against input frequency and
 amplitude at tt and ff_hot in both speeds, appending the figures of each
 run, failures too, to `doc/results/sweeps.txt` (about 2 minutes).
+`make mismatch` runs stage_gain's ten mismatch samples at tt and ss_hot,
+draws each of the model's fourteen stages from their spread, twenty draws in
+both speeds, and appends each draw's ENOB and missing codes, failures too, to
+`doc/results/mismatch.txt` (about 20 minutes).
 `make sim BENCH=stage_gain CORNER=ss_hot` runs one bench at one corner,
 `make signoff` runs the whole sign-off of both configurations (23 to 50
 minutes on 8 cores, as fast as the machine runs that day), and `make crossed` runs each block's shortest bench at
