@@ -119,19 +119,20 @@ decision delays that the whole slice shows at its corners.
      - Source
    * - Setup margin at the capture edge, every bit, fast mode
      - at least 11.1 ns (ss_hot)
-     - transistors (slice_sine, CI run of e93e90b)
+     - transistors (slice_sine, CI run of a56d0eb)
    * - Hold margin at the capture edge, every bit, fast mode
      - at least 17.0 ns (ff_hot)
      - transistors (slice_sine, same run)
-   * - Decision delay from the launching edge, fast mode
-     - 1.4 ns (ff_hot) to 4.5 ns (ss_hot)
-     - the two margins less half a period
+   * - Bit change after its launching edge, every bit, fast mode
+     - 1.41 ns (ff_hot) to 4.48 ns (ss_hot), none outside 0.8 to 6.0 ns
+     - transistors (slice_sine, same run, ``launch_min_ns``,
+       ``launch_max_ns``, ``launch_outside_window``)
    * - Last bit (b0) of sample n captured
      - t_n + 7.5 T
      - design
    * - Code of sample n registered by the radix converter
-     - t_n + 8.5 T, the ninth rising edge after the sample
-     - radix_reset (9 rising edges before and after a reset)
+     - t_n + 11.5 T, the twelfth rising edge after the sample
+     - radix_reset (12 rising edges before and after a reset)
 
 Radix converter
 ---------------
@@ -209,9 +210,9 @@ Performance
 -----------
 
 The figures below are the worst over the four corners and, where a row asks
-for it, ten mismatch samples, from one CI run of commit e93e90b on a fresh
+for it, ten mismatch samples, from one CI run of commit a56d0eb on a fresh
 clone (``signoff run signoff/slice.toml`` and ``signoff run
-signoff/stage.toml``, 23 minutes on 8 cores). The margin is the distance to
+signoff/stage.toml``, 28 minutes on 8 cores). The margin is the distance to
 the limit, negative where the row is not met. The logic rows run once, with
 their own timing corners in the stock flow.
 
@@ -299,9 +300,9 @@ their own timing corners in the stock flow.
      - slice_lowpower
    * - enob
      - at least 7.0 bit, every corner
-     - 6.912 bit (ff_hot), not met
-     - -0.088 bit
-     - model
+     - 6.910 bit (ff_hot), not met
+     - -0.090 bit
+     - model, through the converter's arithmetic
      - model_adc
    * - missing_codes
      - none, every corner
@@ -311,8 +312,8 @@ their own timing corners in the stock flow.
      - model_adc
    * - enob_lowpower (stretch)
      - at least 7.3 bit
-     - 6.124 bit (ss_hot), not met
-     - -1.176 bit
+     - 6.123 bit (ss_hot), not met
+     - -1.177 bit
      - model
      - model_adc
    * - model_agreement
@@ -323,7 +324,7 @@ their own timing corners in the stock flow.
      - slice_sine
    * - radix_bench
      - no failure
-     - 0 of 2291 codes
+     - 0 of 2794 codes
      - met
      - logic in Icarus
      - radix_bench
@@ -335,7 +336,7 @@ their own timing corners in the stock flow.
      - radix_reset
    * - radix_reset_depth
      - no change of depth
-     - 0 (9 cycles before and after)
+     - 0 (12 cycles before and after)
      - met
      - logic in Icarus
      - radix_reset
@@ -347,13 +348,13 @@ their own timing corners in the stock flow.
      - radix_flow
    * - setup_slack_slow, hold_slack_slow
      - at least 0 ns, 5% derate
-     - 11.369 ns, 0.361 ns
+     - 5.157 ns, 0.367 ns
      - as shown
      - stock flow, ss 100 C 1.60 V
      - radix_flow
    * - setup_slack_fast, hold_slack_fast
      - at least 0 ns, 5% derate
-     - 11.310 ns, 0.168 ns
+     - 9.777 ns, 0.165 ns
      - as shown
      - stock flow, ff -40 C 1.95 V
      - radix_flow
@@ -369,6 +370,20 @@ their own timing corners in the stock flow.
      - 1.37 LSB
      - transistors
      - slice_lowpower
+   * - converter_rtl, converter_rtl_lowpower (project rows)
+     - no code of the RTL differs from the converter's arithmetic, every
+       corner
+     - 0 of 8192 codes a corner and speed
+     - met
+     - logic on the model's bits
+     - model_adc
+   * - bit_launch_window (project row)
+     - no bit change outside 0.8 to 6.0 ns after its launching edge, every
+       corner
+     - 0 (1.41 to 4.48 ns)
+     - 0.61 ns early, 1.52 ns late
+     - transistors
+     - slice_sine
    * - vi_pair_margin, vi_tail_margin (project rows)
      - at least 0 mV, both speeds, every corner
      - 114.9 mV (ff_hot), 23.8 mV (ss_cold)
@@ -386,9 +401,9 @@ Three rows are not met and stand in the pending list. The noise estimate
 splits at ss_hot into 0.115 LSB from the track/hold, 0.163 from the V/I,
 0.329 from stage 1 and 0.306 from stages 2 to 14. The model carries the same
 sampled noise (0.436 to 0.490 LSB over the corners), and its ENOB follows
-it. With its noise entries set to zero the tt parameters give 7.88 bit, and
-the transistor slice, whose devices are silent in transient, converts at 7.68
-to 7.81 bit. One mismatch sample of ten puts the comparator threshold outside
+it. With its noise entries set to zero the tt parameters give 7.878 bit
+through the converter's arithmetic, and the transistor slice, whose devices
+are silent in transient, converts at 7.68 to 7.81 bit. One mismatch sample of ten puts the comparator threshold outside
 the redundancy in low power. The design notes keep the attempts on each.
 
 The model's figures at each corner, fast mode then low power:
@@ -403,35 +418,93 @@ The model's figures at each corner, fast mode then low power:
      - ENOB at 8 MS/s (3.75 MHz)
      - Missing codes
    * - tt
+     - 6.956
      - 6.962
-     - 6.959
      - 0.466
      - 6.256
      - 0, 0
    * - ss_cold
      - 7.022
-     - 7.044
+     - 7.046
      - 0.436
-     - 6.267
+     - 6.268
      - 0, 0
    * - ss_hot
-     - 6.918
+     - 6.920
      - 6.911
      - 0.490
-     - 6.124
+     - 6.123
      - 0, 0
    * - ff_hot
-     - 6.912
+     - 6.910
      - 6.924
      - 0.484
-     - 6.277
+     - 6.275
      - 0, 0
 
-ENOB near DC and at 15 MHz agree within 0.03 bit at every corner, so the
+The noise column is the model's sampled noise referred to the input, from
+the same parameters, which are unchanged since the CI run of e93e90b. ENOB
+near DC and at 15 MHz agree within 0.03 bit at every corner, so the
 model's track/hold aperture, third-order terms and stage memory cost no
 measurable resolution at 15 MHz. On slice_sine's own 32 sampling instants
 the model's calibrated codes lie within 0.121 to 0.251 LSB rms of the
 transistor slice's over the corners, 0.922 LSB at the most.
+
+Every model ENOB above is (SINAD - 1.76)/6.02 of the converter's 8-bit codes,
+with SINAD measured on the -0.5 dBFS sine itself and not referred to full
+scale, which would add about 0.08 bit. The codes are those that the radix
+converter forms from the words that the fit downloads, computed with its
+integer arithmetic (``meas/converter.py``), and the converter's RTL in
+Icarus gives the same codes from the same words on the ramp and the sine
+at every corner (rows ``converter_rtl`` and ``converter_rtl_lowpower``).
+The transistor rows function and function_typical are instead the sine fit
+of the calibrated reconstruction before rounding with the ideal rounding
+noise added, as their definition says.
+
+Model under stage mismatch
+--------------------------
+
+The model above gives its fourteen stages the corner's one set of values.
+``make mismatch`` of be0f80c (doc/results/mismatch.txt) draws each stage's
+gain, output offset and threshold from the spread of stage_gain's ten
+mismatch samples at the same corner and speed, 20 fixed draws, and
+calibrates and converts each draw as model_adc does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, speed
+     - ENOB, nominal stages
+     - Least / mean ENOB over 20 draws
+     - Draws with missing codes
+     - Draws the ramp fit cannot calibrate
+   * - tt, fast
+     - 6.956
+     - 6.94 / 6.96
+     - 0
+     - 0
+   * - tt, low power
+     - 6.256
+     - 6.20 / 6.25
+     - 2
+     - 1
+   * - ss_hot, fast
+     - 6.920
+     - 6.89 / 6.91
+     - 0
+     - 0
+   * - ss_hot, low power
+     - 6.123
+     - 6.05 / 6.10
+     - 3
+     - 1
+
+In fast mode mismatch costs at most 0.03 bit and no codes. In low power a
+draw can lose codes, and one draw of twenty (the same draw at both corners)
+leaves a stage's bit constant over the whole ramp, so the fit cannot
+determine its weight and refuses the ramp. The spread behind the low-power
+threshold is set mostly by one of stage_gain's ten samples, the one that
+holds the comparator threshold row open.
 
 Power by block
 --------------
@@ -493,7 +566,8 @@ their extracted netlists in every bench above (``signoff/stage.toml`` ends
      - 2425.4
      - drawn, signoff/stage.toml
    * - radix converter
-     - 66518 die, 29450 of cells (2388 cells, 46% utilisation)
+     - 102499 die (320 x 320 um), 42927 of cells (3645 cells, 44%
+       utilisation)
      - stock flow, sky130hd (radix_flow)
 
 The track/hold, V/I, bias generator and clock phases are not drawn.
@@ -504,7 +578,7 @@ Curves
 .. image:: img/stage_residue_tt.png
 
 Residue transfer of one extracted stage at tt, with its error from the fitted
-line (stage_residue, CI run of e93e90b).
+line (stage_residue, CI run of a56d0eb).
 
 .. image:: img/stage_settle_tt.png
 
@@ -518,7 +592,7 @@ codes at the same instants through the same weights (slice_sine, same run).
 .. image:: img/model_enob.png
 
 Calibrated model against input frequency and amplitude, at tt and ff_hot in
-both speeds (``make sweeps`` of commit 7b80372, doc/results/sweeps.txt).
+both speeds (``make sweeps`` of commit a56d0eb, doc/results/sweeps.txt).
 Above 4 MHz the low-power rate undersamples.
 
 .. image:: img/stage_layout.png

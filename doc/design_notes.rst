@@ -359,8 +359,9 @@ Model ENOB scored a correction that the converter did not make
    arithmetic (``meas/converter.py``), and the converter's RTL converts the
    same ramp and sine in Icarus from the same words. The rows
    ``converter_rtl`` and ``converter_rtl_lowpower`` hold the codes that
-   differ at zero. At tt the sine now reads 6.956 bit (``signoff sim`` of
-   model_adc at tt on this change, before the CI run below).
+   differ at zero. At tt the sine now reads 6.956 bit and the noise-free
+   model 7.878 bit (CI run of a56d0eb, and the same tt parameters with the
+   noise entries at zero in a model run alone).
 
 Stock flow did not finish synthesis of the third-order term
    The first converter with the term took over ten minutes in ABC's generic
@@ -376,7 +377,9 @@ Stock flow did not finish synthesis of the third-order term
    to 16 codes squared), which gave 9.2 minutes and 1.40 ns on a path from
    the last product through the sum. The final sum now has a register stage
    of its own, so the code leaves the converter twelve rising edges after
-   its sample, not nine.
+   its sample, not nine. In the CI run of a56d0eb the flow took 701 s beside
+   the other benches, with 5.157 ns of setup slack at the slow corner and
+   0.165 ns of hold slack at the fast one.
 
 radix_bench passed a converter whose code_valid never rose after a reset
    radix_bench checks only codes flagged valid, so a converter that never
@@ -678,22 +681,25 @@ Input-referred noise above the row
    figure.
 
 Model ENOB held below 7.0 bits by the sampled noise
-   In the CI run of e93e90b, model_adc gives 6.912 bit at ff_hot, 6.918 at
-   ss_hot, 6.962 at tt and 7.022 at ss_cold in fast mode (15.008 MHz at
+   In the CI run of a56d0eb, model_adc gives 6.910 bit at ff_hot, 6.920 at
+   ss_hot, 6.956 at tt and 7.022 at ss_cold in fast mode (15.008 MHz at
    -0.5 dBFS, calibrated on its own 4096-level ramp), with no missing
-   codes. Its parameters carry the sampled noise of the track/hold, the
-   V/I with stage 1 and stages 2 to 14 from the same kind of .noise runs
-   as frontend_noise, 0.436 to 0.490 LSB rms over the corners (0.466 at
-   tt, and 0.490 at ss_hot against frontend_noise's 0.491). With these
-   three noise entries set to zero, the tt parameters of that run give
-   7.88 bit and a ramp fit residual of 0.070 LSB rms (the model run
-   alone), so the model's static and dynamic errors (gain, step,
-   threshold, third-order terms, aperture, memory) cost about 0.1 bit and
-   the rest is noise. A sine at -0.5 dBFS with 8-bit rounding noise of
-   0.289 LSB reaches 7.0 bits only while the other error stays under about
-   0.46 LSB rms (0.4 LSB of noise would give about 7.1 bits), so the ENOB
-   row follows the input_noise row and its three recorded attempts
-   ("Input-referred noise above the row").
+   codes. The codes are the radix converter's, from the words that the fit
+   downloads, third-order term included (before the term was in the
+   converter the row scored it in floating point: 6.912 to 7.022 bit in the
+   CI run of e93e90b). Its parameters carry the sampled noise of the
+   track/hold, the V/I with stage 1 and stages 2 to 14 from the same kind
+   of .noise runs as frontend_noise, 0.436 to 0.490 LSB rms over the
+   corners (0.466 at tt, and 0.490 at ss_hot against frontend_noise's
+   0.491). With these three noise entries set to zero, the tt parameters of
+   that run give 7.878 bit through the converter's arithmetic (the model
+   run alone), so the model's static and dynamic errors (gain, step,
+   threshold, third-order terms, aperture, memory) and the converter's
+   word lengths cost about 0.1 bit and the rest is noise. A sine at -0.5
+   dBFS with 8-bit rounding noise of 0.289 LSB reaches 7.0 bits only while
+   the other error stays under about 0.46 LSB rms (0.4 LSB of noise would
+   give about 7.1 bits), so the ENOB row follows the input_noise row and
+   its three recorded attempts ("Input-referred noise above the row").
 
    The levers that need no new switch are small. The power row leaves I_B
    about 12% at tt (8.87 mW of 10), which takes at most about 5% off the

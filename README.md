@@ -22,24 +22,30 @@ The approach follows the current-mode pipeline of "A 4 GSample/s 8-bit ADC in
 
 The datasheet (`doc/datasheet.rst`) gives every row with its worst-corner
 figure, margin, source and run, both speeds, pins, bit timing, latency,
-power by block, layout areas and the main curves. Its figures come from one
-`.ci/run` on a fresh clone of commit e93e90b. The main rows:
+power by block, the model under stage mismatch, layout areas and the main
+curves. Its figures come from one `.ci/run` on a fresh clone of commit
+a56d0eb. The main rows:
 
 | Row | Limit | Worst figure (corner) | From | Run |
 |---|---|---|---|---|
-| function | at least 7.0 bit, every corner | 7.684 bit (ff_hot) | transistors | CI of e93e90b, slice_sine |
-| enob | at least 7.0 bit, every corner | 6.912 bit (ff_hot), unmet (pending) | model | CI of e93e90b, model_adc |
-| missing_codes | none | 0 at every corner | model | CI of e93e90b, model_adc |
-| model_agreement | at most 1.0 LSB rms at tt | 0.251 LSB | model against transistors | CI of e93e90b, slice_sine |
-| input_noise | at most 0.4 LSB at ss_hot | 0.491 LSB, unmet (pending) | .noise estimate | CI of e93e90b, frontend_noise |
-| settling_fast | at most 15 ns | 13.51 ns (ss_hot) | extracted | CI of e93e90b, stage_settle |
-| power_fast, power_lowpower | at most 10 mW and 3 mW at tt | 8.869 mW and 2.482 mW | transistors | CI of e93e90b, slice_sine and slice_lowpower |
-| comparator_threshold (project row) | within 12.5% of the range | 39.2% in one mismatch sample of ten, unmet (pending) | extracted | CI of e93e90b, stage_gain |
-| logic rows | no failure, no unknown output, depth kept, no violation, no negative slack | all met, least slack 0.168 ns (hold, fast corner) | logic, stock flow | CI of e93e90b, radix_bench, radix_reset, radix_flow |
+| function | at least 7.0 bit, every corner | 7.684 bit (ff_hot) | transistors | CI of a56d0eb, slice_sine |
+| enob | at least 7.0 bit, every corner | 6.910 bit (ff_hot), unmet (pending) | model, through the converter's arithmetic | CI of a56d0eb, model_adc |
+| missing_codes | none | 0 at every corner | model, through the converter's arithmetic | CI of a56d0eb, model_adc |
+| model_agreement | at most 1.0 LSB rms at tt | 0.251 LSB | model against transistors | CI of a56d0eb, slice_sine |
+| input_noise | at most 0.4 LSB at ss_hot | 0.491 LSB, unmet (pending) | .noise estimate | CI of a56d0eb, frontend_noise |
+| settling_fast | at most 15 ns | 13.51 ns (ss_hot) | extracted | CI of a56d0eb, stage_settle |
+| power_fast, power_lowpower | at most 10 mW and 3 mW at tt | 8.869 mW and 2.482 mW | transistors | CI of a56d0eb, slice_sine and slice_lowpower |
+| comparator_threshold (project row) | within 12.5% of the range | 39.2% in one mismatch sample of ten, unmet (pending) | extracted | CI of a56d0eb, stage_gain |
+| converter_rtl, converter_rtl_lowpower (project rows) | no code of the RTL differs from the converter's arithmetic | 0 at every corner | logic on the model's bits | CI of a56d0eb, model_adc |
+| bit_launch_window (project row) | no bit change outside the constrained 0.8 to 6.0 ns | 0 at every corner (1.41 to 4.48 ns) | transistors | CI of a56d0eb, slice_sine |
+| logic rows | no failure, no unknown output, depth kept, no violation, no negative slack | all met, least slack 0.165 ns (hold, fast corner) | logic, stock flow | CI of a56d0eb, radix_bench, radix_reset, radix_flow |
 
 The model's ENOB is held below 7.0 bits by the same sampled noise that the
-input_noise row measures; without it the model gives 7.88 bit (design
-notes, "Model ENOB held below 7.0 bits by the sampled noise").
+input_noise row measures. Without it the model gives 7.878 bit at tt
+through the converter's arithmetic (design notes, "Model ENOB held below 7.0
+bits by the sampled noise"). Under stage mismatch drawn from stage_gain's
+samples, fast mode keeps every code in 20 draws at tt and ss_hot (`make
+mismatch` of be0f80c, in the datasheet).
 
 ![Whole slice at tt, with the model's codes](doc/img/slice_sine_tt.png)
 ![Calibrated model against frequency and amplitude](doc/img/model_enob.png)
@@ -104,34 +110,32 @@ Tools the project needs:
 
 ## CI time
 
-One `.ci/run` on a fresh clone of commit e93e90b, with an empty HOME, alone
-on the 8-core development machine, took 23 minutes (157 CPU minutes): 46 s of
-tests, the build of the drawn cells, `signoff/slice.toml` (1042 s for its
-rows and 236 s for its three planted faults) and `signoff/stage.toml` (52 s
-for its row, 2 s for its planted fault). They ended `SIGNOFF OPEN` and
-`SIGNOFF PASS`. A second run, of commit 7db5009 (which shares the model's
-decks with the slice benches in one copy each, with the decks unchanged),
-took 25 minutes, gave the same figures and ended the same way. The machine's
-speed varies from run to run: the same
-whole-slice deck took 1236 s at its longest in the run of d8e3b06, which took
-41 minutes with fewer benches, and 639 s here. Wall time of each bench run,
-several runs sharing the cores at once, with the MOSFETs of its largest deck
-(none for the logic benches):
+One `.ci/run` on a fresh clone of commit a56d0eb, with an empty HOME, alone
+on the 8-core development machine, took 28 minutes (177 CPU minutes): 41 s of
+tests, the build of the drawn cells, `signoff/slice.toml` (1356 s for its
+rows and 212 s for its three planted faults) and `signoff/stage.toml` (54 s
+for its row, 3 s for its planted fault). They ended `SIGNOFF OPEN` and
+`SIGNOFF PASS`. The radix converter's flow now takes 701 s, against 383 s
+before the converter applied its third-order term, and runs beside the
+whole-slice benches. The machine's speed varies from run to run: the same
+whole-slice deck took 1236 s at its longest in the run of d8e3b06 and 779 s
+here. Wall time of each bench run, several runs sharing the cores at once,
+with the MOSFETs of its largest deck (none for the logic benches):
 
 | bench | runs | longest (s) | all runs (s) | MOSFETs |
 |---|---|---|---|---|
-| stage_gain | 40 | 83 | 2757 | 267 |
-| stage_residue | 4 | 49 | 189 | 267 |
-| stage_settle | 4 | 47 | 184 | 267 |
+| stage_gain | 40 | 75 | 2618 | 267 |
+| stage_residue | 4 | 52 | 194 | 267 |
+| stage_settle | 4 | 57 | 213 | 267 |
 | frontend_ac | 4 | 2 | 8 | 156 |
-| frontend_noise | 1 | 8 | 8 | 166 |
-| slice_sine | 4 | 639 | 2499 | 992 |
-| slice_lowpower | 4 | 401 | 1039 | 992 |
-| model_adc | 4 | 269 | 905 | 267 |
+| frontend_noise | 1 | 3 | 3 | 166 |
+| slice_sine | 4 | 779 | 3009 | 992 |
+| slice_lowpower | 4 | 457 | 1298 | 992 |
+| model_adc | 4 | 267 | 910 | 267 |
 | radix_bench | 1 | 2 | 2 | - |
 | radix_reset | 1 | 1 | 1 | - |
-| radix_flow | 1 | 383 | 383 | - |
-| stage_settle (stage.toml) | 4 | 50 | 195 | 267 |
+| radix_flow | 1 | 701 | 701 | - |
+| stage_settle (stage.toml) | 4 | 51 | 185 | 267 |
 
 The whole-slice run in slice_sine accepts 15,933 to 16,373 timepoints over
 41 clock periods at the four corners, and the low-power one 7,703 to 7,844
