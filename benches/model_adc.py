@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 from meas import enob_of_codes                                                              # noqa: E402
 from meas.converter import codes as converter_codes, words_of_fit, write_words              # noqa: E402
+from meas.wrdata import table_rows                                                          # noqa: E402
 from meas.weight_fit import fit_ramp_file, missing_codes, write_ramp                        # noqa: E402
 import model_char                                                                           # noqa: E402
 import radix_bench                                                                          # noqa: E402
@@ -139,15 +140,8 @@ def write_sweep(path, rows):
 
 def read_sweep(path):
     """Rows (kind, MHz, dBFS, ENOB) of a sweep table; a missing, empty or garbled table is refused."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no sweep table {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != SWEEP_HEADER:
-        raise ValueError(f"{path}: the first line is not '{SWEEP_HEADER}'")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    for number, fields, line in table_rows(path, SWEEP_HEADER, "sweep table"):
         if len(fields) != 4 or fields[0] not in SWEEP_KINDS:
             raise ValueError(f"{path}:{number}: not a sweep row: {line}")
         try:
@@ -157,8 +151,6 @@ def read_sweep(path):
         if not all(np.isfinite(numbers)):
             raise ValueError(f"{path}:{number}: a value is not finite")
         rows.append((fields[0], *numbers))
-    if not rows:
-        raise ValueError(f"{path}: no rows")
     return rows
 
 

@@ -15,6 +15,7 @@ import model_char                                                           # no
 import radix_bench                                                          # noqa: E402
 import run as model                                                         # noqa: E402
 from meas.weight_fit import CalibrationError                                # noqa: E402
+from meas.wrdata import table_rows                                          # noqa: E402
 from tools.stage_spread import SPEEDS, printed_name, read_spread, spread_path  # noqa: E402
 
 DRAWS = range(1, 21)               # draw seeds
@@ -61,15 +62,8 @@ def write_table(path, rows):
 def read_table(path):
     """Rows (speed, draw, ENOB, missing codes), both None for a draw that was not calibrated; a
     missing, empty or garbled table is refused."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no draw table {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != HEADER:
-        raise ValueError(f"{path}: the first line is not '{HEADER}'")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    for number, fields, line in table_rows(path, HEADER, "draw table"):
         try:
             if len(fields) != 5 or fields[0] not in SPEEDS or fields[2] not in ("0", "1"):
                 raise ValueError
@@ -84,8 +78,6 @@ def read_table(path):
         except ValueError:
             raise ValueError(f"{path}:{number}: not a draw row: {line}") from None
         rows.append(row)
-    if not rows:
-        raise ValueError(f"{path}: no rows")
     return rows
 
 

@@ -15,6 +15,20 @@ def finite_number(field, where):
     return value
 
 
+def table_rows(path, header, what):
+    """(line number, fields, line) of each row of a comma-separated table under its header line;
+    a missing file, a wrong header or a table without rows is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no {what} {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != header:
+        raise ValueError(f"{path}: the first line is not '{header}'")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no rows")
+    return [(number, line.split(","), line) for number, line in enumerate(lines[1:], start=2)]
+
+
 def _is_header(fields):
     try:
         [float(f) for f in fields]

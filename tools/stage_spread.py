@@ -8,6 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from meas.wrdata import table_rows  # noqa: E402
 from model.run import NUMBER  # noqa: E402
 
 SPEEDS = ("fast", "lowpower")
@@ -95,15 +96,8 @@ def write_spread(path, table):
 
 def read_spread(path):
     """(speed, quantity) to (mean, sigma, samples); a missing, short or garbled table is refused."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no spread table {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != HEADER:
-        raise ValueError(f"{path}: the first line is not '{HEADER}'")
     table = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    for number, fields, line in table_rows(path, HEADER, "spread table"):
         if (len(fields) != 5 or (fields[0], fields[1]) not in FIGURES or not NUMBER.match(fields[2])
                 or not NUMBER.match(fields[3]) or not fields[4].isdigit()):
             raise ValueError(f"{path}:{number}: not a spread row: {line}")
