@@ -115,7 +115,9 @@ on the 8-core development machine, took 28 minutes (177 CPU minutes): 41 s of
 tests, the build of the drawn cells, `signoff/slice.toml` (1356 s for its
 rows and 212 s for its three planted faults) and `signoff/stage.toml` (54 s
 for its row, 3 s for its planted fault). They ended `SIGNOFF OPEN` and
-`SIGNOFF PASS`. The radix converter's flow now takes 701 s, against 383 s
+`SIGNOFF PASS`. A second run, of commit 9dc7ca4 (one reader for the sweep,
+draw and spread tables), took 29 minutes, gave the same figures and ended
+the same way. The radix converter's flow now takes 701 s, against 383 s
 before the converter applied its third-order term, and runs beside the
 whole-slice benches. The machine's speed varies from run to run: the same
 whole-slice deck took 1236 s at its longest in the run of d8e3b06 and 779 s
