@@ -32,6 +32,14 @@ Xcmp2 vdd 0 sense2p sense2n latch steer2p steer2pb steer2n steer2nb d2 d2b compa
 XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
 XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* WIRE LOADS
+* Hold nets, 40 um estimated
+Cw1 holdp 0 4.0f
+Cw2 holdn 0 4.0f
+* V/I to stage 1, 50 um estimated
+Cw3 vi_outp 0 5.0f
+Cw4 vi_outn 0 5.0f
+
 .control
 * TRACK BANDWIDTH
 ac dec 200 1e6 1e11

@@ -34,6 +34,13 @@ Vtrack2 track2 0 {vdd}
 Vlatch latch 0 0
 Xstage1 vdd 0 r1p r1n s1_outp s1_outn track1 sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
 Xcmp1 vdd 0 sense1p sense1n latch decision1p decision1pb decision1n decision1nb d1 d1b comparator
+* .noise finds its own operating point, in which stage 1's hold gates would float behind the open
+* switch and leak to near ground. A noiseless 1 Mohm from a source set to the tracked voltage
+* holds each gate where the switch left it; it stays at 1e15 ohm while stage 1 tracks.
+Vgatep gatep 0 0
+Vgaten gaten 0 0
+Rgatep gatep xstage1.g2p 1e15 noisy=0
+Rgaten gaten xstage1.g2n 1e15 noisy=0
 * Stage 1's reference goes to one side, as after its comparator decides.
 Vsteer1p steer1p 0 {vdd}
 Vsteer1pb steer1pb 0 0
@@ -45,6 +52,23 @@ Xstage2 vdd 0 r2p r2n r3p r3n track2 sense2p sense2n steer2p steer2pb steer2n st
 Xcmp2 vdd 0 sense2p sense2n latch steer2p steer2pb steer2n steer2nb d2 d2b comparator
 XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
 XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
+
+* WIRE LOADS
+* Hold nets, 40 um estimated
+Cw1 holdp 0 4.0f
+Cw2 holdn 0 4.0f
+* V/I to stage 1, 50 um estimated
+Cw3 vi_outp 0 5.0f
+Cw4 vi_outn 0 5.0f
+Cw5 load_outp 0 5.0f
+Cw6 load_outn 0 5.0f
+* Stage 1 to stage 2 and the sense nets, as in the top level
+Cw7 s1_outp 0 7.5f
+Cw8 s1_outn 0 6.0f
+Cw9 sense1p 0 10.5f
+Cw10 sense1n 0 7.0f
+Cw11 sense2p 0 10.5f
+Cw12 sense2n 0 7.0f
 
 .control
 * Each analysis leaves its integrated noise, device by device, in a file of its own
@@ -59,6 +83,7 @@ let gain_th = 0
 let gain_vi = 0
 let gain_stages = 0
 let gain_stage = 0
+let gm_vi = 0
 
 foreach fast 1 0
   alter vspeed dc = $fast * $&supply
@@ -71,6 +96,11 @@ foreach fast 1 0
   let gain_vi = 0
   let gain_stages = 0
   let gain_stage = 0
+  let gm_vi = 0
+  let tracked_p = 0
+  let tracked_n = 0
+  let held_p = 0
+  let held_n = 0
 
   * DC GAINS, EVERY STAGE TRACKING
   ac lin 1 1e3 1e3
@@ -78,8 +108,9 @@ foreach fast 1 0
   let const.gain_vi = abs(v(xstage1.g2p) - v(xstage1.g2n))
   let const.gain_stages = abs(v(xstage2.g2p) - v(xstage2.g2n))
   let const.gain_stage = abs((i(vmon2p) - i(vmon2n)) / (i(vmon1p) - i(vmon1n)))
+  let const.gm_vi = abs(i(vmon1p) - i(vmon1n))
   setplot const
-  print gain_th gain_vi gain_stages gain_stage > gains_$mode
+  print gain_th gain_vi gain_stages gain_stage gm_vi > gains_$mode
 
   * TRACK AND HOLD NODE
   setplot new
@@ -92,11 +123,26 @@ foreach fast 1 0
   print all > vi_$mode
 
   * STAGE 1 HOLDING, SAMPLED BY STAGE 2
+  op
+  let const.tracked_p = v(xstage1.g2p)
+  let const.tracked_n = v(xstage1.g2n)
+  setplot const
+  alter vgatep dc = $&tracked_p
+  alter vgaten dc = $&tracked_n
+  alter rgatep = 1e6
+  alter rgaten = 1e6
   alter vtrack1 dc = 0
+  op
+  let const.held_p = v(xstage1.g2p)
+  let const.held_n = v(xstage1.g2n)
+  setplot const
+  print tracked_p held_p tracked_n held_n > held_$mode
   setplot new
   noise v(xstage2.g2p, xstage2.g2n) vheldp dec 30 1e3 1e11 1
   print all > stages_$mode
   alter vtrack1 dc = $&supply
+  alter rgatep = 1e15
+  alter rgaten = 1e15
 end
 .endc
 .end

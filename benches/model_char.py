@@ -15,7 +15,7 @@ from meas import read_wrdata                                                    
 from meas.model_params import (Held, decision_delay, decision_threshold, fit_front_end,  # noqa: E402
                                fit_sampled_sine, fit_stage_cubic, input_noise_lsb, memory_from_pairs,
                                refer_noise)
-from meas.noise import device_noise, read_print                                           # noqa: E402
+from meas.noise import device_noise, held_gates, read_print                                           # noqa: E402
 from meas.stage import GUARD, at, edges, held_points                                      # noqa: E402
 from model.run import ModelError, write_params                                          # noqa: E402
 from slice_sine import (BIAS, FRONT_END, FULL_SCALE_V, PERIOD, SINE_PHASE_DEG, SOURCE, VI_LEVELS,  # noqa: E402
@@ -39,38 +39,11 @@ SINE_WARMUP = 2
 SINE_BIN = 1921 / 4096           # of the sample rate
 SINE_DBFS = -0.5
 
-NOISE_BAND = "dec 30 1e3 1e11 1"
 NOISE_BENCH = ROOT / "benches/frontend_noise.sp"
+NOISE_SPEEDS = "foreach fast 1 0"
 
 FRONT_END_VECTORS = ["v(clk)", "i(Vinp)", "i(Vinn)", "v(holdp)", "v(holdn)"]
 
-NOISE_CONTROL = """
-.control
-* An empty plot is made current before each analysis, so a failed one leaves an empty file.
-alter vspeed dc = {speed}
-ac lin 1 1e3 1e3
-let gain_th = abs(v(holdp) - v(holdn))
-let gain_vi = abs(v(xstage1.g2p) - v(xstage1.g2n))
-let gain_stages = abs(v(xstage2.g2p) - v(xstage2.g2n))
-let gain_stage = abs((i(vmon2p) - i(vmon2n)) / (i(vmon1p) - i(vmon1n)))
-let gm_vi = abs(i(vmon1p) - i(vmon1n))
-print gain_th gain_vi gain_stages gain_stage gm_vi > gains
-
-setplot new
-noise v(holdp, holdn) vinp {band}
-print all > th
-
-setplot new
-noise v(xstage1.g2p, xstage1.g2n) vheldp {band}
-print all > vi
-
-alter vtrack1 dc = 0
-setplot new
-noise v(xstage2.g2p, xstage2.g2n) vheldp {band}
-print all > stages
-.endc
-.end
-"""
 
 
 # STAGE DECK
@@ -196,21 +169,21 @@ def front_end_figures(dc_folder, sine_folder, mode, vdd):
 
 # NOISE DECK
 def noise_deck(mode):
-    """frontend_noise's own circuit, with the analyses of one speed."""
+    """frontend_noise itself, with its analyses run for one speed."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     text = NOISE_BENCH.read_text()
-    if "\n.control" not in text:
-        raise ValueError(f"{NOISE_BENCH} has no .control section")
-    circuit = text.split("\n", 1)[1].split("\n.control", 1)[0]
-    control = NOISE_CONTROL.format(speed="{vdd}" if mode == "fast" else "0", band=NOISE_BAND)
-    return f"front-end and stage noise for the model\n.include {header}\n.include {netlist}\n{circuit}\n{control}"
+    if text.count(NOISE_SPEEDS) != 1:
+        raise ValueError(f"{NOISE_BENCH} has no single '{NOISE_SPEEDS}' loop")
+    body = text.split("\n", 1)[1].replace(NOISE_SPEEDS, f"foreach fast {1 if mode == 'fast' else 0}")
+    return f"front-end and stage noise for the model\n.include {header}\n.include {netlist}\n{body}"
 
 
-def noise_figures(folder):
-    gains = read_print(folder / "gains")
+def noise_figures(folder, mode):
+    held_gates(read_print(folder / f"held_{mode}"))
+    gains = read_print(folder / f"gains_{mode}")
     totals = {}
     for name in ("th", "vi", "stages"):
-        devices = device_noise(read_print(folder / name))
+        devices = device_noise(read_print(folder / f"{name}_{mode}"))
         totals[name] = math.sqrt(sum(value**2 for value in devices.values()))
     return refer_noise(totals["th"], totals["vi"], totals["stages"], gains)
 
@@ -266,7 +239,7 @@ def characterise(mode, folder, jobs=2, cpu=None, noise=True):
     stage, memory, middle, delay = stage_figures(folder / names["stage"], mode, vdd)
     front_end, tau, k3 = front_end_figures(folder / names["dc"], folder / names["sine"], mode, vdd)
     if noise:
-        noise = noise_figures(folder / names["noise"])
+        noise = noise_figures(folder / names["noise"], mode)
     else:
         noise = {"th_noise_v": 0.0, "stage1_noise_a": 0.0, "stage_noise_a": 0.0}
     return {

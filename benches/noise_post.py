@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from meas.noise import device_noise, group_power, read_print, root_sum_square, stages_noise   # noqa: E402
+from meas.noise import device_noise, group_power, held_gates, read_print, root_sum_square, stages_noise   # noqa: E402
 
 LSB = 0.5 / 256                  # V, differential at the input, both modes
 GROUPS = {"vi": ["xvi"], "stage1": ["xstage1", "xcmp1"], "bias": ["xbias", "riref"]}
@@ -32,6 +32,11 @@ def mode_figures(folder, mode):
     for name, value in gains.items():
         if value <= 0:
             raise ValueError(f"{name} of the {mode} run is {value}")
+
+    for side, (tracked, held) in held_gates(read_print(folder / f"held_{mode}")).items():
+        suffix = "" if mode == "fast" else "_lowpower"
+        print(f"noise_gate_{side}{suffix}_tracked_v = {tracked:.4f}")
+        print(f"noise_gate_{side}{suffix}_held_v = {held:.4f}")
 
     track_hold, _ = term(folder, "th", mode, gains["gain_th"])
     front, front_shares = term(folder, "vi", mode, gains["gain_vi"])

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -36,6 +37,9 @@ RESIDUE_PERIODS = 37               # length of benches/residue_levels.inc
 
 PERIOD = {"fast": 31.25e-9, "lowpower": 125e-9}
 BIAS = {"fast": 45e-6, "lowpower": 11.25e-6}
+
+BIAS_LINES = ("vpb", "vpc", "vnb", "vnc")
+VI_DEVICES = {"pair": ("xpp", "xpn"), "tail": ("xtp", "xtn")}
 
 BOARD = """* BOARD: SUPPLY, REFERENCE, SPEED AND CLOCK
 Vdd vdd 0 {{vdd}}
@@ -78,6 +82,22 @@ Cw6 vpb 0 100f
 Cw7 vpc 0 100f
 Cw8 vnb 0 100f
 Cw9 vnc 0 100f
+* Hold nets, 40 um estimated
+Cw10 holdp 0 4.0f
+Cw11 holdn 0 4.0f
+* V/I to stage 1, 50 um estimated
+Cw12 vip 0 5.0f
+Cw13 vin 0 5.0f
+* Residue nets, estimated
+Cw14 s2p 0 7.5f
+Cw15 s2n 0 6.0f
+Cw16 s3p 0 7.5f
+Cw17 s3n 0 6.0f
+* Sense nets, 105 and 70 um drawn
+Cw18 sense1p 0 10.5f
+Cw19 sense1n 0 7.0f
+Cw20 sense2p 0 10.5f
+Cw21 sense2n 0 7.0f
 """
 
 
@@ -140,32 +160,76 @@ XTp endp endp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58
 XTn endn endn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """
     stop = (conversions + WARMUP + LATENCY + 1.2) * PERIOD[mode]
-    return deck(title, body, slice_vectors(), stop, "slice.dat", mode)
+    return deck(title, body, slice_vectors(mode), stop, "slice.dat", mode)
 
 
-def slice_vectors():
+def vi_vector(device, quantity):
+    return f"@m.xslice.xvi.{device}.msky130_fd_pr__pfet_01v8_lvt[{quantity}]"
+
+
+def slice_vectors(mode):
     monitors = [f"i(v.xslice.vmon{k}{side})" for k in range(2, STAGES + 1) for side in "pn"]
     supplies = [f"i(v.xslice.vsup_{group})" for group in SUPPLY_GROUPS]
-    return (["v(clk)", "i(vdd)"] + [f"v(b{b})" for b in range(STAGES)] + monitors + ["i(vendp)", "i(vendn)"]
-            + supplies)
+    vectors = (["v(clk)", "i(vdd)"] + [f"v(b{b})" for b in range(STAGES)] + monitors + ["i(vendp)", "i(vendn)"]
+               + supplies)
+    if mode == "fast":
+        vectors += ["v(xslice.track_odd)", "v(xslice.track_even)"] + [f"v(xslice.{line})" for line in BIAS_LINES]
+        vectors += [vi_vector(device, quantity) for pair in VI_DEVICES.values() for device in pair
+                    for quantity in ("vds", "vdsat")]
+    return vectors
 
 
 # RUNS
-def run_all(decks):
+def job_count(environment=None):
+    """ngspice runs allowed at once: the cores that signoff hands to the bench, given in OMP_NUM_THREADS."""
+    text = (os.environ if environment is None else environment).get("OMP_NUM_THREADS")
+    if text is None:
+        raise ValueError("OMP_NUM_THREADS is not set, so the cores given to the bench are unknown")
+    if not re.fullmatch(r"[1-9][0-9]*", text.strip()):
+        raise ValueError(f"OMP_NUM_THREADS {text!r} is not a count of cores")
+    return int(text)
+
+
+class Work:
+    """A callable run in a thread beside the decks, counted as one ngspice run."""
+
+    def __init__(self, function):
+        self.thread = threading.Thread(target=function, daemon=True)
+        self.thread.start()
+
+    def poll(self):
+        return None if self.thread.is_alive() else 0
+
+
+def run_all(runs, jobs):
+    """Starts the runs in the order given, at most jobs at once, and prints the wall time of each.
+    A run is a deck's text or a Work function that starts one ngspice at a time."""
     base = Path(os.environ["SIGNOFF_DIR"])
-    jobs = {}
-    for name, text in decks.items():
-        folder = base / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(text)
-        with open(folder / "run.log", "w") as log:
-            jobs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT), clock.time(), folder)
-    for name, (job, start, folder) in jobs.items():
-        if job.wait() != 0:
-            sys.exit(f"slice: ngspice failed in {folder}")
-        print(f"wall_{name}_s = {clock.time() - start:.1f}")
-    return {name: folder for name, (_, _, folder) in jobs.items()}
+    waiting, running, folders = list(runs.items()), {}, {}
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            name, run = waiting.pop(0)
+            if callable(run):
+                running[name] = (Work(run), clock.time())
+                continue
+            folder = base / name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(run)
+            with open(folder / "run.log", "w") as log:
+                job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running[name], folders[name] = (job, clock.time()), folder
+        for name, (job, start) in list(running.items()):
+            if job.poll() is None:
+                continue
+            del running[name]
+            if job.poll() != 0:
+                for other, _ in running.values():
+                    if isinstance(other, subprocess.Popen):
+                        other.kill()
+                sys.exit(f"slice: ngspice failed in {folders[name]}")
+            print(f"wall_{name}_s = {clock.time() - start:.1f}")
+        clock.sleep(0.2)
+    return folders
 
 
 # CHARACTERISATION
@@ -189,8 +253,8 @@ def front_end_fit(folder, vdd, mode):
 
 
 # CONVERSION
-def read_slice(folder):
-    return read_wrdata(folder / "slice.dat", slice_vectors())
+def read_slice(folder, mode):
+    return read_wrdata(folder / "slice.dat", slice_vectors(mode))
 
 
 def capture(raw, vdd, mode, conversions, windows=None):
@@ -275,6 +339,64 @@ def print_common_modes(raw, vdd, samples):
         print(f"stage{k}_cm_ua = {common * 1e6:.2f}")
 
 
+def largest_departure(time, wave, groups):
+    """Largest departure of wave from its mean over each group of instants, the larger over the groups."""
+    worst = 0.0
+    for instants in groups:
+        if len(instants) < 2:
+            raise ValueError(f"{len(instants)} instants in a group, at least 2 needed")
+        values = np.array([at(time, wave, instant) for instant in instants])
+        if not np.all(np.isfinite(values)):
+            raise ValueError("the wave is not finite at the instants")
+        worst = max(worst, float(np.max(np.abs(values - values.mean()))))
+    return worst
+
+
+def sampling_instants(raw, vdd, start, stop):
+    """Falling edges of the odd and of the even stages' track phases from start to stop."""
+    groups = []
+    for phase in ("odd", "even"):
+        falls = edges(raw["time"], raw[f"v(xslice.track_{phase})"], vdd / 2, rising=False)
+        groups.append(falls[(falls >= start) & (falls <= stop)])
+    return groups
+
+
+def print_bias_deviations(raw, vdd, samples, period):
+    """Signal-dependent part of each bias line where the stages sample, from the first instant at which
+    the last stages sample the record's first sample to the instant at which they sample its last."""
+    groups = sampling_instants(raw, vdd, samples[0] + (STAGES - 1) * period / 2 - period / 4,
+                               samples[-1] + STAGES * period / 2 + period / 4)
+    if any(instants.size != len(samples) for instants in groups):
+        raise ValueError(f"{[instants.size for instants in groups]} odd and even sampling instants "
+                         f"for {len(samples)} samples: the record is cut short")
+    for line in BIAS_LINES:
+        deviation = largest_departure(raw["time"], raw[f"v(xslice.{line})"], groups)
+        print(f"bias_{line}_deviation_mv = {deviation * 1e3:.3f}")
+
+
+def least_saturation_margin(raw, devices, start, stop):
+    """Least |vds| - |vdsat| of the V/I devices from start to stop, and the device that sets it."""
+    time = raw["time"]
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than two time points from {start:.4g} s to {stop:.4g} s")
+    margins = {}
+    for device in devices:
+        vds, vdsat = raw[vi_vector(device, "vds")][window], raw[vi_vector(device, "vdsat")][window]
+        margin = np.abs(vds) - np.abs(vdsat)
+        if not np.all(np.isfinite(margin)):
+            raise ValueError(f"the margin of {device} is not finite")
+        margins[device] = float(margin.min())
+    device = min(margins, key=margins.get)
+    return margins[device], device
+
+
+def print_vi_margins(raw, start, stop):
+    for name, devices in VI_DEVICES.items():
+        margin, _ = least_saturation_margin(raw, devices, start, stop)
+        print(f"vi_{name}_margin_transient_mv = {margin * 1e3:.2f}")
+
+
 def print_characterisation(stage, front_end):
     print(f"char_stage_gain = {stage.gain:.5f}")
     print(f"char_stage_step_ua = {stage.step * 1e6:.4f}")
@@ -283,9 +405,9 @@ def print_characterisation(stage, front_end):
 
 
 # MODEL
-def start_model(folder):
+def model_work(folder):
     """Characterises the model at this corner without noise, as the transient run has none, and
-    builds it in Icarus, in a thread beside the slice run: one ngspice run at a time."""
+    builds it in Icarus. Its decks run one at a time, so it counts as one ngspice run."""
     import model_char
     sys.path.insert(0, str(ROOT / "model"))
     import run as model
@@ -299,17 +421,16 @@ def start_model(folder):
         except Exception as error:     # reported when the outcome is read
             outcome["error"] = error
 
-    thread = threading.Thread(target=work)
-    thread.start()
-    return thread, outcome
+    return work, outcome
 
 
-def model_codes(thread, outcome, samples, frequency, amplitude, stage, inverse, folder):
+def model_codes(outcome, samples, frequency, amplitude, stage, inverse, folder):
     """Codes of the model on the transistor run's own sampling instants, through the same weights."""
     import run as model
-    thread.join()
     if "error" in outcome:
         raise RuntimeError(f"model characterisation: {outcome['error']}")
+    if "binary" not in outcome:
+        raise RuntimeError("model characterisation did not finish")
     model.write_params(folder / "params.txt", outcome["params"])
     angle = 2 * np.pi * frequency * samples + np.radians(SINE_PHASE_DEG)
     bits = model.run(outcome["binary"], folder / "params.txt", amplitude * np.sin(angle),
@@ -325,15 +446,18 @@ def sine(vdd):
     amplitude = FULL_SCALE_V * 10 ** (SINE_DBFS / 20)
     windows = bit_input_delays(CONSTRAINTS)
     base = Path(os.environ["SIGNOFF_DIR"])
-    model_thread, model_outcome = start_model(base / "model")
-    folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
-                       "slice": slice_deck(mode, sine_sources(frequency, amplitude), SINE_SAMPLES,
-                                          "whole slice on a coherent sine")})
+    model_run, model_outcome = model_work(base / "model")
+
+    # longest first
+    folders = run_all({"slice": slice_deck(mode, sine_sources(frequency, amplitude), SINE_SAMPLES,
+                                           "whole slice on a coherent sine"),
+                       "model": model_run, "stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode)},
+                      job_count())
     stage = stage_fit(folders["stage_char"], vdd)
     front_end, inverse = front_end_fit(folders["front_end_char"], vdd, mode)
     print_characterisation(stage, front_end)
 
-    raw = read_slice(folders["slice"])
+    raw = read_slice(folders["slice"], mode)
     print(f"timepoints = {raw['time'].size}")
     bits, samples, worst = capture(raw, vdd, mode, SINE_SAMPLES, windows)
     codes = codes_of(bits, stage, inverse)
@@ -349,10 +473,11 @@ def sine(vdd):
     print(f"power_mw = {power_mw(raw, vdd, samples[0], samples[-1] + period):.3f}")
     print_block_power(raw, vdd, samples[0], samples[-1] + period)
     print_common_modes(raw, vdd, samples)
+    print_bias_deviations(raw, vdd, samples, period)
+    print_vi_margins(raw, samples[0], samples[-1] + period)
 
     try:
-        model = model_codes(model_thread, model_outcome, samples, frequency, amplitude, stage, inverse,
-                            base / "model")
+        model = model_codes(model_outcome, samples, frequency, amplitude, stage, inverse, base / "model")
     except Exception as error:
         sys.exit(f"slice: the model gave no codes: {error}")
     np.savetxt(base / "model_codes.txt", np.column_stack([codes, model]), fmt="%.6f",
@@ -365,14 +490,16 @@ def lowpower(vdd):
     mode = "lowpower"
     period = PERIOD[mode]
     levels = np.concatenate([np.full(WARMUP, DC_LEVELS[0]), DC_LEVELS, np.full(LATENCY + 2, DC_LEVELS[-1])])
-    folders = run_all({"stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode),
-                       "slice": slice_deck(mode, {"plus": steps(levels, period, 1), "minus": steps(levels, period, -1)},
-                                           DC_LEVELS.size, "whole slice on eight DC inputs at low power")})
+    # longest first
+    folders = run_all({"slice": slice_deck(mode, {"plus": steps(levels, period, 1), "minus": steps(levels, period, -1)},
+                                           DC_LEVELS.size, "whole slice on eight DC inputs at low power"),
+                       "stage_char": stage_deck(mode), "front_end_char": front_end_deck(mode)},
+                      job_count())
     stage = stage_fit(folders["stage_char"], vdd)
     front_end, inverse = front_end_fit(folders["front_end_char"], vdd, mode)
     print_characterisation(stage, front_end)
 
-    raw = read_slice(folders["slice"])
+    raw = read_slice(folders["slice"], mode)
     print(f"timepoints = {raw['time'].size}")
     # a DC input leaves most bits standing, so their margins are read on the sine at 32 MS/s
     bits, samples, _ = capture(raw, vdd, mode, DC_LEVELS.size)

@@ -1,4 +1,4 @@
-stage_settle: settling of the largest residue steps into the load stage, both speeds
+stage_settle: settling of every residue step into the load stage and saturation margins, both speeds
 * The clock runs at half rate so that each tracking window of the load ends fully settled,
 * and the settling time is read against that end value.
 .param fast=1 tclk=62.5n ib=45u
@@ -35,14 +35,43 @@ Iinjn vdd drive_outn PWL(
 .control
 set wr_singlescale
 set wr_vecnames
-save time v(clk) i(Vinp) i(Vinn) i(Voutp) i(Voutn) v(dut_d) i(Vtermp) i(Vtermn)
+
+* PROBED DEVICES
+* Role, instance in the stage under test and kit device of each saturation margin that
+* stage_post prints. Each saved device slows the run, so only these are kept.
+set probes = ( held_mirror xm2p nfet_01v8_lvt  held_mirror xm2n nfet_01v8_lvt
++ output_cascode xmc2p nfet_01v8_lvt  output_cascode xmc2n nfet_01v8_lvt
++ reference_cascode xmrca nfet_01v8  reference_cascode xmrcb nfet_01v8
++ copy_cascode xmscp nfet_01v8_lvt  copy_cascode xmscn nfet_01v8_lvt
++ output_source xpfp pfet_01v8_lvt  output_source xpfn pfet_01v8_lvt
++ output_source xpcmp pfet_01v8_lvt  output_source xpcmn pfet_01v8_lvt
++ source_cascode xpcp pfet_01v8_lvt  source_cascode xpcn pfet_01v8_lvt )
+
+echo role vector > probes.txt
+set margins = ( )
+let k = 1
+while k < $#probes
+  set role = $probes[$&k]
+  let k = k + 1
+  set instance = $probes[$&k]
+  let k = k + 1
+  set device = $probes[$&k]
+  let k = k + 1
+  set vector = @m.xdut.{$instance}.msky130_fd_pr__{$device}
+  set margins = ( $margins {$vector}[vds] {$vector}[vdsat] )
+  echo $role $vector >> probes.txt
+end
+
+save time v(clk) i(Vinp) i(Vinn) i(Voutp) i(Voutn) v(dut_d) i(Vtermp) i(Vtermn) $margins
 tran 0.1n 750n
-wrdata settle_fast.dat v(clk) i(Vinp) i(Vinn) i(Voutp) i(Voutn) v(dut_d) i(Vtermp) i(Vtermn)
+wrdata settle_fast.dat v(clk) i(Vinp) i(Vinn) i(Voutp) i(Voutn) v(dut_d) i(Vtermp) i(Vtermn) $margins
 alterparam fast=0
 alterparam tclk=250n
 alterparam ib=11.25u
+* A reset drops the saved list, and wrdata would then read each device's value once, at the end.
 reset
+save time v(clk) i(Vinp) i(Vinn) i(Voutp) i(Voutn) v(dut_d) i(Vtermp) i(Vtermn) $margins
 tran 0.4n 3000n
-wrdata settle_lowpower.dat v(clk) i(Vinp) i(Vinn) i(Voutp) i(Voutn) v(dut_d) i(Vtermp) i(Vtermn)
+wrdata settle_lowpower.dat v(clk) i(Vinp) i(Vinn) i(Voutp) i(Voutn) v(dut_d) i(Vtermp) i(Vtermn) $margins
 .endc
 .end

@@ -6,13 +6,13 @@ XM1n dm1n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=
 XMc1p inp vnc dm1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds M1 at the vds of M2
 XMc1n inn vnc dm1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* HOLD SWITCHES
-* The gates on g2p and g2n, the comparator's long copies among them, give all the hold
-* capacitance that settling at ss_hot allows, so there is no separate capacitor.
-XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ about 0.9 kohm, sized for the drawn hold-gate wiring
-XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84  $ half-size dummy takes back the switch's charge
-XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+* HOLD SWITCHES AND CAPACITORS
+XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ R_SW
+XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half-size dummy takes back the switch's charge
+XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7  $ HOLD_C
+XChn g2n vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 XIp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the two dummies
 XIn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
@@ -49,8 +49,8 @@ XPcn outn vpc spn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=15 mult=15 ad=1.16
 * half b to outn, so the next diodes never starve; a decision sends both halves to one side.
 XMra dra vnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of I_ref, 0.4 I_B in 2 units
 XMrb drb vnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrca cra vnc dra vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output swing would otherwise move I_ref
-XMrcb crb vnc drb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrca cra vnc dra vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ output swing would otherwise move I_ref
+XMrcb crb vnc drb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSap outp steerp cra vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 18 uA with a few mV across
 XSan outn steerpb cra vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbn outn steern crb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

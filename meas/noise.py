@@ -106,3 +106,26 @@ def root_sum_square(*parts):
         if not math.isfinite(part) or part < 0:
             raise ValueError(f"noise part {part} must be finite and not negative")
     return math.sqrt(sum(part * part for part in parts))
+
+
+HELD_LIMIT_V = 0.010
+
+
+def held_gates(values, limit=HELD_LIMIT_V):
+    """Each hold gate's voltage in the held analysis beside its tracked one, {side: (tracked, held)}.
+
+    A gate that moved by more than limit between the two was not analysed where it holds."""
+    gates = {}
+    for side in ("p", "n"):
+        names = (f"tracked_{side}", f"held_{side}")
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ValueError(f"no {' or '.join(missing)} among the held-gate values")
+        tracked, held = (values[name] for name in names)
+        if tracked <= 0:
+            raise ValueError(f"tracked gate {side} is {tracked} V, not an operating point")
+        if abs(held - tracked) > limit:
+            raise ValueError(f"hold gate {side} sits at {held:.4f} V in the held analysis against "
+                             f"{tracked:.4f} V tracked, more than {limit * 1e3:.0f} mV apart")
+        gates[side] = (tracked, held)
+    return gates

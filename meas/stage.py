@@ -104,3 +104,63 @@ def overshoot(time, residue, start, end, before, final, kick=0.0):
         raise ValueError("zero step")
     beyond = float(np.max((residue[window] - final) * np.sign(step)))
     return beyond / abs(step) if beyond > 0 else 0.0
+
+
+# SATURATION MARGINS
+
+class GroupMargin(NamedTuple):
+    least: float
+    least_device: str
+    least_time: float
+    settled: float
+    settled_device: str
+    settled_time: float
+
+
+def saturation_margin(vds, vdsat):
+    """vds - vdsat of a BSIM4 instance as ngspice reports them. Both come in the device's own
+    polarity, positive in saturation for a PMOS too, so a non-positive vdsat means the values
+    were taken some other way and is refused. So is a vds that never moves: ngspice writes a
+    device value that was not saved through the run as its last value at every instant."""
+    vds, vdsat = np.asarray(vds, float), np.asarray(vdsat, float)
+    if vds.shape != vdsat.shape or vds.size == 0:
+        raise ValueError(f"vds has {vds.size} values and vdsat {vdsat.size}")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise ValueError("vds or vdsat holds non-finite values")
+    if np.any(vdsat <= 0):
+        raise ValueError("vdsat is not positive: not a BSIM4 instance's own polarity")
+    if vds.size > 1 and np.ptp(vds) == 0:
+        raise ValueError("vds never moves: not saved through the run")
+    return vds - vdsat
+
+
+def group_margin(time, margins, start, instants):
+    """Least margin over a group of devices from start to the end of the record, and least of
+    their settled margins read at the given instants, each with the device and instant that set it.
+
+    margins maps a device name to its margin over time."""
+    time = np.asarray(time, float)
+    if not margins:
+        raise ValueError("no devices in the group")
+    instants = np.asarray(instants, float).ravel()
+    if instants.size == 0:
+        raise ValueError("no instants for the settled margin")
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"no record after {start:.4g} s")
+
+    least = settled = None
+    for device, margin in margins.items():
+        margin = np.asarray(margin, float)
+        if margin.shape != time.shape:
+            raise ValueError(f"{device}: {margin.size} values for {time.size} instants")
+        if not np.all(np.isfinite(margin)):
+            raise ValueError(f"{device}: non-finite margin")
+        index = int(np.argmin(np.where(window, margin, np.inf)))
+        if least is None or margin[index] < least[0]:
+            least = (float(margin[index]), device, float(time[index]))
+        values = [at(time, margin, instant) for instant in instants]
+        index = int(np.argmin(values))
+        if settled is None or values[index] < settled[0]:
+            settled = (values[index], device, float(instants[index]))
+    return GroupMargin(*least, *settled)

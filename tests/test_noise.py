@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from meas.noise import (device_noise, group_power, read_print, root_sum_square, stages_noise,
+from meas.noise import (device_noise, group_power, held_gates, read_print, root_sum_square, stages_noise,
                         stages_power_factor)
 
 CASES = Path(__file__).parent / "cases"
@@ -110,10 +110,12 @@ def figures(output):
     return {name: float(value) for name, value in pairs}
 
 
-def lay_out_run(folder, gains="gains_plot.txt", terms=("th", "vi", "stages")):
+def lay_out_run(folder, gains="gains_plot.txt", terms=("th", "vi", "stages"), held="held_gates.txt"):
     """A frontend_noise run folder for both speeds, from the cases."""
     for mode in ("fast", "lowpower"):
         shutil.copy(CASES / gains, folder / f"gains_{mode}")
+        if held:
+            shutil.copy(CASES / held, folder / f"held_{mode}")
         for term in terms:
             shutil.copy(CASES / "noise_plot.txt", folder / f"{term}_{mode}")
 
@@ -132,6 +134,23 @@ def test_post_refers_each_term_to_the_input(tmp_path):
     assert values["noise_stage_gain"] == pytest.approx(1.6)
     assert values["noise_lsb"] == pytest.approx(total * math.sqrt(1 + 4 + 16 * 1.641016), rel=1e-4)
     assert values["noise_lowpower_lsb"] == pytest.approx(values["noise_lsb"])
+    assert values["noise_gate_p_held_v"] == pytest.approx(0.6741)
+    assert values["noise_gate_n_tracked_v"] == pytest.approx(0.6720)
+
+
+def test_post_fails_on_a_floating_hold_gate(tmp_path):
+    lay_out_run(tmp_path, held="held_gates_floating.txt")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "hold gate p" in result.stderr
+    assert "noise_lsb" not in result.stdout
+
+
+def test_post_fails_without_the_held_gates(tmp_path):
+    lay_out_run(tmp_path, held=None)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "held_fast" in result.stderr
 
 
 def test_post_fails_on_a_missing_analysis(tmp_path):
@@ -146,3 +165,30 @@ def test_post_fails_on_a_missing_gain(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "gain_stage" in result.stderr
+
+
+# HELD GATES
+
+def test_held_gates_within_the_limit():
+    gates = held_gates(read_print(CASES / "held_gates.txt"))
+    assert gates["p"] == pytest.approx((0.6739, 0.6741))
+    assert gates["n"] == pytest.approx((0.6720, 0.6718))
+
+
+@pytest.mark.parametrize("tracked, held", [(0.674, 0.662), (0.662, 0.674), (0.674, 0.064)])
+def test_held_gate_that_moved_fails_either_way(tracked, held):
+    values = {"tracked_p": tracked, "held_p": held, "tracked_n": 0.67, "held_n": 0.67}
+    with pytest.raises(ValueError, match="hold gate p"):
+        held_gates(values)
+
+
+def test_held_gate_just_inside_passes():
+    values = {"tracked_p": 0.674, "held_p": 0.6655, "tracked_n": 0.67, "held_n": 0.6791}
+    assert held_gates(values)["n"] == pytest.approx((0.67, 0.6791))
+
+
+@pytest.mark.parametrize("values", [{"tracked_p": 0.67, "held_p": 0.67, "tracked_n": 0.67},
+                                    {"tracked_p": 0.0, "held_p": 0.0, "tracked_n": 0.67, "held_n": 0.67}])
+def test_held_gates_missing_or_without_an_operating_point_fail(values):
+    with pytest.raises(ValueError):
+        held_gates(values)

@@ -290,3 +290,240 @@ def test_front_end_fit_from_currents_before_each_rise(tmp_path):
     assert fit.gm == pytest.approx(GM, rel=3e-3)
     assert np.max(np.abs(np.polyval(inverse, currents) - levels)) < 1e-6
     assert np.max(np.abs(currents / fit.gm - levels)) > 1e-5
+
+
+# JOB COUNT
+
+def test_job_count_from_cores_handed_over():
+    assert bench.job_count({"OMP_NUM_THREADS": "3"}) == 3
+    assert bench.job_count({"OMP_NUM_THREADS": "1"}) == 1
+
+
+@pytest.mark.parametrize("value", ["", "0", "two", "2.5", "-1", "1,2"])
+def test_job_count_refuses_garbled_value(value):
+    with pytest.raises(ValueError, match="OMP_NUM_THREADS"):
+        bench.job_count({"OMP_NUM_THREADS": value})
+
+
+def test_job_count_refuses_missing_value():
+    with pytest.raises(ValueError, match="not set"):
+        bench.job_count({})
+
+
+class FakeProcess:
+    """Stands in for ngspice: finishes after a number of polls and records how many run at once."""
+    running = set()
+    most = 0
+    started = []
+
+    def __init__(self, argv, cwd, stdout, stderr):
+        self.name = Path(cwd).name
+        self.polls = {"slice": 6, "stage_char": 3}.get(self.name, 2)
+        self.code = 1 if "fails" in self.name else 0
+        FakeProcess.started.append(self.name)
+        FakeProcess.running.add(self.name)
+        FakeProcess.most = max(FakeProcess.most, len(FakeProcess.running))
+
+    def poll(self):
+        if self.polls > 0:
+            self.polls -= 1
+            return None
+        FakeProcess.running.discard(self.name)
+        return self.code
+
+    def kill(self):
+        FakeProcess.running.discard(self.name)
+
+
+@pytest.fixture
+def fake_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.subprocess, "Popen", FakeProcess)
+    monkeypatch.setattr(bench.clock, "sleep", lambda seconds: None)
+    FakeProcess.running, FakeProcess.most, FakeProcess.started = set(), 0, []
+    return tmp_path
+
+
+def work_counted_as_a_run(seen):
+    def work():
+        FakeProcess.running.add("model")
+        FakeProcess.most = max(FakeProcess.most, len(FakeProcess.running))
+        seen.append(len(FakeProcess.running))
+        FakeProcess.running.discard("model")
+    return work
+
+
+@pytest.mark.parametrize("jobs", [1, 2, 3])
+def test_run_all_keeps_to_the_job_count(fake_ngspice, capsys, jobs):
+    seen = []
+    runs = {"slice": "* slice", "model": work_counted_as_a_run(seen), "stage_char": "* stage",
+            "front_end_char": "* front end"}
+    folders = bench.run_all(runs, jobs)
+    assert FakeProcess.most == jobs
+    assert FakeProcess.started == ["slice", "stage_char", "front_end_char"]
+    assert set(folders) == {"slice", "stage_char", "front_end_char"}
+    assert (fake_ngspice / "slice" / "run.sp").read_text() == "* slice"
+    walls = printed(capsys.readouterr().out, r"wall_\w+_s")
+    assert set(walls) == {"wall_slice_s", "wall_model_s", "wall_stage_char_s", "wall_front_end_char_s"}
+
+
+def test_run_all_one_at_a_time_in_the_order_given(fake_ngspice):
+    bench.run_all({"front_end_char": "*", "slice": "*", "stage_char": "*"}, 1)
+    assert FakeProcess.most == 1
+    assert FakeProcess.started == ["front_end_char", "slice", "stage_char"]
+
+
+def test_run_all_stops_on_a_failed_run(fake_ngspice):
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        bench.run_all({"slice": "*", "fails": "*", "stage_char": "*"}, 2)
+    assert "stage_char" not in FakeProcess.started
+
+
+# BIAS LINES AT THE SAMPLING INSTANTS
+
+def test_largest_departure_from_each_group_mean():
+    time = np.arange(10.0)
+    wave = np.array([1.0, 0.5, 1.2, 0.5, 0.8, 0.6, 1.0, 0.5, 1.0, 0.5])
+    odd, even = [0.0, 2.0, 4.0, 6.0], [1.0, 3.0, 5.0, 7.0]
+    # odd group: mean 1.0, largest departure 0.2; even group: mean 0.525, largest departure 0.075
+    assert bench.largest_departure(time, wave, [odd, even]) == pytest.approx(0.2)
+    assert bench.largest_departure(time, wave, [even, odd]) == pytest.approx(0.2)
+    assert bench.largest_departure(time, wave, [even]) == pytest.approx(0.075)
+    assert bench.largest_departure(time, 2 * wave, [even]) == pytest.approx(0.15)
+
+
+def test_largest_departure_refuses_bad_input():
+    time, wave = np.arange(10.0), np.linspace(0.5, 0.6, 10)
+    with pytest.raises(ValueError, match="at least 2"):
+        bench.largest_departure(time, wave, [[1.0, 2.0], [3.0]])
+    with pytest.raises(ValueError, match="outside the record"):
+        bench.largest_departure(time, wave, [[1.0, 12.0]])
+    wave[3] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        bench.largest_departure(time, wave, [[1.0, 3.0]])
+
+
+def tracks(periods, lead=0.2e-9):
+    """track_odd high while clk is low, track_even while it is high, each ending lead before its clk edge"""
+    ticks = np.arange(1, 2 * periods) * FAST / 2
+    odd = np.where(np.arange(ticks.size) % 2 == 0, ticks, ticks - lead)
+    even = np.where(np.arange(ticks.size) % 2 == 0, ticks - lead, ticks)
+    levels = (np.arange(ticks.size + 1) + 1) % 2
+    return wave(odd, VDD * (1 - levels)), wave(even, VDD * levels)
+
+
+def bump(line, level, instants, heights, width=1e-9):
+    """line at level, with a flat bump of each height centred on each instant"""
+    points = [(0.0, level)]
+    for instant, height in sorted(zip(instants, heights)):
+        points += [(instant - width, level), (instant - width / 2, level + height),
+                   (instant + width / 2, level + height), (instant + width, level)]
+    return points
+
+
+def bias_record(odd_height, even_height, early_height=10e-3):
+    conversions = 32
+    periods = conversions + bench.WARMUP + bench.LATENCY + 2
+    samples = (np.arange(conversions) + bench.WARMUP + 0.5) * FAST
+    odd, even = tracks(periods)
+    lines = {"v(clk)": clock(periods), "v(xslice.track_odd)": odd, "v(xslice.track_even)": even}
+    # instants at which stage 13 samples the record's tenth sample and stage 14 its twentieth,
+    # and one odd instant before the last stages reach the record
+    odd_instant = samples[9] + 6.5 * FAST - 0.2e-9
+    even_instant = samples[19] + 7 * FAST - 0.2e-9
+    early = samples[0] + 5.5 * FAST - 0.2e-9
+    lines["v(xslice.vpb)"] = bump("vpb", 1.1, [odd_instant, even_instant, early],
+                                  [odd_height, even_height, early_height])
+    for line, level in (("vpc", 0.9), ("vnb", 0.6), ("vnc", 0.8)):
+        lines[f"v(xslice.{line})"] = [(0.0, level), (periods * FAST, level)]
+    return sampled(lines, periods * FAST), samples
+
+
+def test_sampling_instants_of_each_phase():
+    raw, samples = bias_record(3e-3, -1e-3)
+    odd, even = bench.sampling_instants(raw, VDD, samples[0] + 6 * FAST, samples[-1] + 7.25 * FAST)
+    assert odd[0] == pytest.approx(samples[0] + 6.5 * FAST - 0.2e-9, abs=1e-13)
+    assert even[0] == pytest.approx(samples[0] + 7 * FAST - 0.2e-9, abs=1e-13)
+    assert (odd.size, even.size) == (32, 32)
+
+
+@pytest.mark.parametrize("odd_height, even_height, expected", [(3e-3, -1e-3, 3.0), (1e-3, -3e-3, 3.0),
+                                                               (0.0, 2e-3, 2.0)])
+def test_bias_deviation_over_the_record(capsys, odd_height, even_height, expected):
+    raw, samples = bias_record(odd_height, even_height)
+    bench.print_bias_deviations(raw, VDD, samples, FAST)
+    out = printed(capsys.readouterr().out, r"bias_\w+_deviation_mv")
+    assert set(out) == {f"bias_{line}_deviation_mv" for line in bench.BIAS_LINES}
+    # one of 32 instants departs, so the mean moves 1/32 of the bump towards it
+    assert out["bias_vpb_deviation_mv"] == pytest.approx(expected * 31 / 32, abs=1e-3)
+    assert out["bias_vnb_deviation_mv"] == 0.0
+
+
+def test_bias_deviation_refuses_record_without_its_track_phase():
+    raw, samples = bias_record(3e-3, -1e-3)
+    del raw["v(xslice.track_even)"]
+    with pytest.raises(KeyError):
+        bench.print_bias_deviations(raw, VDD, samples, FAST)
+
+
+def test_bias_deviation_refuses_record_cut_before_the_last_instants():
+    raw, samples = bias_record(3e-3, -1e-3)
+    keep = raw["time"] <= samples[-1] + 4 * FAST
+    with pytest.raises(ValueError, match="cut short"):
+        bench.print_bias_deviations({name: values[keep] for name, values in raw.items()}, VDD, samples, FAST)
+
+
+# V/I MARGINS IN THE TRANSIENT
+
+def margin_record(least, window=(100e-9, 900e-9)):
+    """PMOS vds and vdsat (both negative) of the V/I devices; least[device] is its least margin inside
+    the window, reached at mid-window, and a deeper dip lies outside it."""
+    time = np.linspace(0.0, 1e-6, 1001)
+    raw = {"time": time}
+    middle, outside = np.mean(window), window[0] / 2
+    for devices in bench.VI_DEVICES.values():
+        for device in devices:
+            vdsat = np.full(time.size, -0.15)
+            margin = 0.3 - (0.3 - least[device]) * np.exp(-((time - middle) / 20e-9) ** 2)
+            margin -= 0.5 * np.exp(-((time - outside) / 5e-9) ** 2)
+            raw[bench.vi_vector(device, "vdsat")] = vdsat
+            raw[bench.vi_vector(device, "vds")] = vdsat - margin
+    return raw
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.09), (0.09, 0.04)])
+def test_least_margin_picks_the_device_that_sets_it(first, second):
+    raw = margin_record({"xpp": first, "xpn": second, "xtp": 0.2, "xtn": 0.2})
+    margin, device = bench.least_saturation_margin(raw, ("xpp", "xpn"), 100e-9, 900e-9)
+    assert margin == pytest.approx(0.04, abs=1e-6)
+    assert device == ("xpp" if first < second else "xpn")
+
+
+def test_least_margin_negative_out_of_saturation(capsys):
+    raw = margin_record({"xpp": 0.1, "xpn": 0.12, "xtp": -0.03, "xtn": 0.06})
+    bench.print_vi_margins(raw, 100e-9, 900e-9)
+    out = printed(capsys.readouterr().out)
+    assert out == {"vi_pair_margin_transient_mv": pytest.approx(100.0, abs=1e-3),
+                   "vi_tail_margin_transient_mv": pytest.approx(-30.0, abs=1e-3)}
+
+
+def test_least_margin_refuses_bad_input():
+    raw = margin_record({"xpp": 0.1, "xpn": 0.12, "xtp": 0.05, "xtn": 0.06})
+    with pytest.raises(ValueError, match="fewer than two"):
+        bench.least_saturation_margin(raw, ("xpp", "xpn"), 500.2e-9, 500.4e-9)
+    raw[bench.vi_vector("xtn", "vds")][400] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        bench.least_saturation_margin(raw, ("xtp", "xtn"), 100e-9, 900e-9)
+    del raw[bench.vi_vector("xpn", "vdsat")]
+    with pytest.raises(KeyError):
+        bench.least_saturation_margin(raw, ("xpp", "xpn"), 100e-9, 900e-9)
+
+
+def test_slice_saves_what_the_sine_measures():
+    vectors = bench.slice_vectors("fast")
+    for line in bench.BIAS_LINES:
+        assert f"v(xslice.{line})" in vectors
+    assert "v(xslice.track_odd)" in vectors and "v(xslice.track_even)" in vectors
+    assert "@m.xslice.xvi.xtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in vectors
+    assert not set(bench.slice_vectors("lowpower")) - set(vectors)
+    assert "v(xslice.vpb)" not in bench.slice_vectors("lowpower")

@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -16,3 +18,49 @@ def test_every_stage_has_its_comparator_and_bit():
     for k in range(1, 15):
         assert f"Xstage{k} " in text and f"Xcomp{k} " in text
         assert f" b{14 - k} b{14 - k}_b comparator" in text
+
+
+def wire_loads(text):
+    """Farads of each capacitor to vss, by net."""
+    loads = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("c") and fields[2] in ("vss", "0"):
+            assert fields[3].endswith("f"), line
+            loads[fields[1]] = float(fields[3][:-1]) * 1e-15
+    return loads
+
+
+def test_top_level_carries_the_estimated_wire_loads():
+    loads = wire_loads((ROOT / "cells/canter_slice.spice").read_text())
+    for k in range(1, 15):
+        assert loads[f"sense{k}p"] == pytest.approx(10.5e-15)
+        assert loads[f"sense{k}n"] == pytest.approx(7.0e-15)
+    for k in range(2, 15):
+        p, n = loads[f"r{k}p_w"], loads[f"r{k}n_w"]
+        assert 6e-15 <= min(p, n) and max(p, n) <= 8e-15
+        assert abs(p - n) == pytest.approx(1.5e-15)
+    for net in ("holdp", "holdn", "r1p_w", "r1n_w"):
+        assert 1e-15 < loads[net] < 20e-15
+
+
+def test_stage_fixture_carries_the_same_loads():
+    loads = wire_loads((ROOT / "benches/stage_fixture.inc").read_text())
+    for stage in ("drive", "dut", "load"):
+        assert loads[f"{stage}_sensep"] == pytest.approx(10.5e-15)
+        assert loads[f"{stage}_sensen"] == pytest.approx(7.0e-15)
+        assert loads[f"{stage}_outp"] - loads[f"{stage}_outn"] == pytest.approx(1.5e-15)
+
+
+def test_front_end_decks_carry_the_top_level_loads():
+    top = wire_loads((ROOT / "cells/canter_slice.spice").read_text())
+    ac = wire_loads((ROOT / "benches/frontend_ac.sp").read_text())
+    assert (ac["holdp"], ac["holdn"]) == (top["holdp"], top["holdn"])
+    assert (ac["vi_outp"], ac["vi_outn"]) == (top["r1p_w"], top["r1n_w"])
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import slice_sine
+    front_end = wire_loads(slice_sine.FRONT_END)
+    assert (front_end["holdp"], front_end["vip"], front_end["vin"]) == (top["holdp"], top["r1p_w"], top["r1n_w"])
+    assert (front_end["s2p"], front_end["s2n"]) == (top["r2p_w"], top["r2n_w"])
+    assert (front_end["sense1p"], front_end["sense2n"]) == (top["sense1p"], top["sense2n"])

@@ -2,16 +2,27 @@
 import sys
 
 STAGES = 14
+WIRE_FF_PER_UM = 0.1
 CLOCK_WIRE_FF = 100      # 1 mm at 0.1 fF/um
 BIAS_WIRE_FF = 100       # 1 mm at 0.1 fF/um
 BIT_WIRE_FF = 3
 SUPPLY_GROUPS = ["clock", "bias", "track_hold", "transconductor", "stages", "comparators"]
 
+# Estimated loads between cells until the slice is drawn. The sense wires take their drawn
+# lengths, and the rest take a floorplan of the track/hold above the V/I above the stage column.
+RESIDUE_FF = {"p": 7.5, "n": 6.0}          # 6 to 8 fF an input, 1.5 fF apart
+SENSE_UM = {"p": 105, "n": 70}
+HOLD_UM = 40                               # hold capacitors to the V/I gates
+VI_OUTPUT_UM = 50                          # V/I drains to stage 1's inputs
+
+
+def wire_ff(length_um):
+    return round(length_um * WIRE_FF_PER_UM, 3)
+
 
 def lines():
     bits = " ".join(f"b{STAGES - k}" for k in range(1, STAGES + 1))
     yield "* canter_slice top level, written by tools/top_netlist.py: blocks and estimated wire loads only"
-    yield "* The stages abut, so the residue nets between them are the drawn cells' own wiring."
     yield f".subckt canter_slice vdd vss vinp vinn clk iref speed {bits} resp resn"
     yield ""
     yield "* SUPPLY MONITORS"
@@ -50,6 +61,20 @@ def lines():
         yield f"Cw_{net} {net} vss {BIAS_WIRE_FF}f"
     for k in range(1, STAGES + 1):
         yield f"Cw_b{STAGES - k} b{STAGES - k} vss {BIT_WIRE_FF}f"
+    yield f"* Hold nets, {HOLD_UM} um estimated"
+    for side in "pn":
+        yield f"Cw_hold{side} hold{side} vss {wire_ff(HOLD_UM)}f"
+    yield f"* V/I to stage 1, {VI_OUTPUT_UM} um estimated"
+    for side in "pn":
+        yield f"Cw_r1{side} r1{side}_w vss {wire_ff(VI_OUTPUT_UM)}f"
+    yield "* Residue nets, estimated"
+    for k in range(2, STAGES + 1):
+        for side in "pn":
+            yield f"Cw_r{k}{side} r{k}{side}_w vss {RESIDUE_FF[side]}f"
+    yield f"* Sense nets, {SENSE_UM['p']} and {SENSE_UM['n']} um drawn"
+    for k in range(1, STAGES + 1):
+        for side in "pn":
+            yield f"Cw_sense{k}{side} sense{k}{side} vss {wire_ff(SENSE_UM[side])}f"
     yield ".ends canter_slice"
 
 
