@@ -20,21 +20,21 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # the whole slice at one corner: its ENOB, power and the other slice figures
-slice: deps netlist extracted
+slice: deps netlist
 	$(SIGNOFF) sim signoff/slice.toml slice_sine --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=stage_gain
-sim: deps netlist extracted
+sim: deps netlist
 	$(SIGNOFF) sim signoff/slice.toml $(BENCH) --corner $(CORNER)
 
-signoff: deps netlist extracted
+signoff: deps netlist
 	$(SIGNOFF) run signoff/slice.toml
 	$(SIGNOFF) run signoff/stage.toml
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 CROSSED = ss_highv_cold,ss_highv_hot,ff_lowv_cold,ff_lowv_hot,ss_passives_low_cold,ss_passives_low_hot,ff_passives_high_cold,ff_passives_high_hot,tt_cold,tt_hot,sf_lowv_hot,fs_lowv_cold,sf_highv_cold,fs_highv_hot
 CROSSED_FLAGS ?=
-crossed: deps netlist extracted
+crossed: deps netlist
 	$(SIGNOFF) sim benches/crossed_corners.toml frontend_ac stage_gain stage_settle --corner $(CROSSED) --samples 0 -j 3 $(CROSSED_FLAGS) --out build/crossed
 
 # REAL-NUMBER MODEL AND RADIX CONVERTER
@@ -54,7 +54,7 @@ flow:
 # ENOB of the model against input frequency and amplitude, both speeds, at tt and the worst
 # corner; each run's figures, failures too, are kept in doc/results/sweeps.txt
 SWEEP_CORNERS ?= tt,ff_hot
-sweeps: deps netlist extracted
+sweeps: deps netlist
 	mkdir -p doc/results build
 	$(SIGNOFF) sim benches/model_sweeps.toml model_sweep --corner $(SWEEP_CORNERS) -j 2 --out build/sweeps \
 		> build/sweeps.log 2>&1; status=$$?; \
@@ -69,7 +69,7 @@ sweeps: deps netlist extracted
 # threshold row is still open, so the spread reader is what refuses a sample that did not run.
 MISMATCH_CORNERS ?= tt,ss_hot
 MISMATCH = build/mismatch_work
-mismatch: deps netlist extracted
+mismatch: deps netlist
 	mkdir -p doc/results $(MISMATCH)
 	rm -rf $(MISMATCH)/model_mismatch $(MISMATCH)/spread_*.csv
 	( $(SIGNOFF) sim signoff/slice.toml stage_gain --corner $(MISMATCH_CORNERS) --samples 10 -j 3 \

@@ -24,11 +24,11 @@ Vmonn vi_outn r1n 0
 * STAGE 1, TRACKING, COMPARATOR IN RESET
 Vlatch latch 0 0
 Xstage1 vdd 0 r1p r1n r2p r2n track sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
-Xcmp1 vdd 0 sense1p sense1n latch steer1p steer1pb steer1n steer1nb d1 d1b comparator
+Xcmp1 vdd 0 sense1p sense1n latch speed steer1p steer1pb steer1n steer1nb d1 d1b comparator
 
 * STAGE 2 AS THE LOAD
 Xstage2 vdd 0 r2p r2n r3p r3n track sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
-Xcmp2 vdd 0 sense2p sense2n latch steer2p steer2pb steer2n steer2nb d2 d2b comparator
+Xcmp2 vdd 0 sense2p sense2n latch speed steer2p steer2pb steer2n steer2nb d2 d2b comparator
 XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
 XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

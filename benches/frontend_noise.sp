@@ -33,7 +33,7 @@ Vtrack1 track1 0 {vdd}
 Vtrack2 track2 0 {vdd}
 Vlatch latch 0 0
 Xstage1 vdd 0 r1p r1n s1_outp s1_outn track1 sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
-Xcmp1 vdd 0 sense1p sense1n latch decision1p decision1pb decision1n decision1nb d1 d1b comparator
+Xcmp1 vdd 0 sense1p sense1n latch speed decision1p decision1pb decision1n decision1nb d1 d1b comparator
 * .noise finds its own operating point, in which stage 1's hold gates would float behind the open
 * switch and leak to near ground. A noiseless 1 Mohm from a source set to the tracked voltage
 * holds each gate where the switch left it; it stays at 1e15 ohm while stage 1 tracks.
@@ -49,7 +49,7 @@ Vsteer1nb steer1nb 0 {vdd}
 Vmon2p s1_outp r2p 0
 Vmon2n s1_outn r2n 0
 Xstage2 vdd 0 r2p r2n r3p r3n track2 sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
-Xcmp2 vdd 0 sense2p sense2n latch steer2p steer2pb steer2n steer2nb d2 d2b comparator
+Xcmp2 vdd 0 sense2p sense2n latch speed steer2p steer2pb steer2n steer2nb d2 d2b comparator
 XTp r3p r3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
 XTn r3n r3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stands for stage 3's input
 

@@ -66,9 +66,9 @@ Xvi vdd 0 holdp holdn vip vin speed vpb transconductor
 Vinp vip s1p 0
 Vinn vin s1n 0
 Xs1 vdd 0 s1p s1n s2p s2n track_odd sense1p sense1n steer1p steer1pb steer1n steer1nb vpb vpc vnb vnc stage
-Xc1 vdd 0 sense1p sense1n latch_odd steer1p steer1pb steer1n steer1nb d1 d1b comparator
+Xc1 vdd 0 sense1p sense1n latch_odd speed steer1p steer1pb steer1n steer1nb d1 d1b comparator
 Xs2 vdd 0 s2p s2n s3p s3n track_even sense2p sense2n steer2p steer2pb steer2n steer2nb vpb vpc vnb vnc stage
-Xc2 vdd 0 sense2p sense2n latch_even steer2p steer2pb steer2n steer2nb d2 d2b comparator
+Xc2 vdd 0 sense2p sense2n latch_even speed steer2p steer2pb steer2n steer2nb d2 d2b comparator
 XTp s3p s3p 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTn s3n s3n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

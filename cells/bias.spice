@@ -32,7 +32,7 @@ XMnk pnk iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=9 mult=9 ad=0.58 as=
 XPnk pnk pnk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPnk2 vnc pnk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4.5 uA fixed
 XPnc vnc vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4.5 uA fast, 1.1 uA low power
-XMnc vnc vnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ weak diode, 0.95 V at tt, leaves 0.25 V on the mirror units at 1.5 I_B
+XMnc vnc vnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ weak diode, 0.98 V at tt fast and 0.89 V low power
 XCnc vnc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1  $ cascode gates see the switching outputs
 
 * PMOS CASCODE GATE

@@ -48,8 +48,8 @@ XMp17 latch_odd_bar odd_stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.1
 XMp18 latch_odd_bar odd_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ only holds the level
 XMn17 latch_odd_bar odd_stage1 odd_latch_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair, sets the latch delay
 XMn18 odd_latch_stack odd_delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair, sets the latch delay
-XMp19 latch_odd latch_odd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ seven comparators and wire, 205 fF
-XMn19 latch_odd latch_odd_bar vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ fast reset of 205 fF
+XMp19 latch_odd latch_odd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ seven comparators (about 6 fF each) and 100 fF of wire
+XMn19 latch_odd latch_odd_bar vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ fast reset of that load
 
 * EVEN LATCH ENABLE
 XMp20 even_delay1 even_stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ untimed edge
@@ -60,8 +60,8 @@ XMp22 latch_even_bar even_stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1
 XMp23 latch_even_bar even_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ only holds the level
 XMn22 latch_even_bar even_stage1 even_latch_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair, sets the latch delay
 XMn23 even_latch_stack even_delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair, sets the latch delay
-XMp24 latch_even latch_even_bar vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ seven comparators and wire, 205 fF
-XMn24 latch_even latch_even_bar vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ fast reset of 205 fF
+XMp24 latch_even latch_even_bar vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ seven comparators (about 6 fF each) and 100 fF of wire
+XMn24 latch_even latch_even_bar vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ fast reset of that load
 
 * FRONT-END TRACK
 * Gated by odd_delay1 so that tracking cannot start before track_odd is low.

@@ -7,11 +7,11 @@ XMc1p inp vnc dm1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 
 XMc1n inn vnc dm1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HOLD SWITCHES AND CAPACITORS
-XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ R_SW
-XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half-size dummy takes back the switch's charge
-XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7  $ HOLD_C
+XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.61 kohm at ss_hot with the diode at I_B, 0.23/gm1
+XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half-size dummy takes back the switch's charge
+XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7  $ 0.19 pF, as much as settling at ss_hot allows
 XChn g2n vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 XIp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the two dummies
 XIn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -31,9 +31,9 @@ XPd dpd gcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.
 XPdc gcm vpc dpd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the vds of the output units
 
 * COMPARATOR COPIES
-XMsp dsp g2p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 24 um2 for 1.2 mV of offset, long so it draws only 12 uA
-XMsn dsn g2n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMscp sensep vnc dsp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps latch kickback off the hold gate
+XMsp dsp g2p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=4.4 m=4 mult=4 ad=0.39 as=0.39 pd=3.28 ps=3.28  $ 23.8 um2 on each hold gate, 7.4 uA at tt in fast mode
+XMsn dsn g2n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=4.4 m=4 mult=4 ad=0.39 as=0.39 pd=3.28 ps=3.28
+XMscp sensep vnc dsp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps the sense swing off the hold gate
 XMscn sensen vnc dsn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SOURCES
@@ -49,10 +49,10 @@ XPcn outn vpc spn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=15 mult=15 ad=1.16
 * half b to outn, so the next diodes never starve; a decision sends both halves to one side.
 XMra dra vnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of I_ref, 0.4 I_B in 2 units
 XMrb drb vnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrca cra vnc dra vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ output swing would otherwise move I_ref
+XMrca cra vnc dra vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ standard threshold: an LVT cascode left the sink 0.18 V spare and itself none at ss_hot
 XMrcb crb vnc drb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XSap outp steerp cra vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 18 uA with a few mV across
-XSan outn steerpb cra vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbn outn steern crb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbp outp steernb crb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSap outp steerp cra vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 18 uA with a few mV across
+XSan outn steerpb cra vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XSbn outn steern crb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XSbp outp steernb crb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends stage

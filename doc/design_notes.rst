@@ -398,6 +398,34 @@ Bit input delays copied from one run
    constraint file and counts every bit change outside it at every corner
    (``launch_outside_window``, held at zero by the row ``bit_launch_window``).
 
+Complementary hold switch weak at the diode's voltage
+   The first step of the noise redesign added a PMOS half to each hold
+   switch. With its well on the diode node (no body effect) a pfet_01v8_lvt
+   of 3/0.35 um conducted 0.11 to 0.18 mS at 1.5 I_B over the four corners
+   (an operating point of one stage), a tenth of the NMOS half, because the
+   diode sits at 0.68 to 0.75 V and the PMOS gate only reaches 0 V. A well
+   on the diode node would also couple the next input into the held gate.
+   The switch is a wider LVT NMOS instead (6/0.15 um, 0.40 kohm at ss_hot
+   with the diode at I_B).
+
+Native hold switch leaking in low-power hold
+   A native nfet_03v3_nvt switch (4/0.5 um) passed a diode raised by
+   degeneration with 0.9 V of overdrive, but in low-power hold, with its gate
+   at 0 V and the input diode moving below the held gate, it leaked enough
+   that the held current drifted by about 2 nA/ns at ss_hot, and
+   stage_settle's low-power settling read 116 ns against 60. The LVT switch
+   above replaced it.
+
+Held mirrors out of saturation in low-power mode
+   Lowering the cascode gate vnc by about 55 mV (its diode 0.5 um wide in
+   place of 0.42) gave the output cascode 46 to 63 mV at 1.5 I_B in fast
+   mode, but vnc came from a quartered current in low power and fell 0.15 V,
+   so the held mirrors read -20.7 mV at ff_hot (stage_settle). Fed wholly
+   from iref, vnc stayed high and the output cascode read -39 mV in low power
+   at ff_hot. Half of the diode's current now comes from iref at both speeds
+   (4.5 uA fixed and 4.5 or 1.1 uA from vpb), and every margin of
+   stage_settle is positive at the four corners in both speeds.
+
 Open
 ----
 
@@ -645,40 +673,97 @@ Crossed corners
    the architecture's signal levels, so it was left as it is.
 
 Input-referred noise above the row
-   frontend_noise reads 0.497 LSB at ss_hot against the row's 0.4 on the
-   schematics (T/H 0.106, V/I 0.153, stage 1 0.336, stages 2 to 14 0.316
-   with the measured gain of 1.589), 0.497 at tt, 0.452 at ss_cold and
-   0.528 at ff_hot, all estimates from .noise. With the extracted stage and the
-   V/I pair of "Crossed corners" the CI run reads 0.491 LSB at ss_hot
-   (T/H 0.115, V/I 0.163, stage 1 0.329, stages 2 to 14 0.306). Three attempts are recorded, each with its
-   per-device breakdown in the run's post.log:
+   The corrected estimate holds stage 1's hold gates at their tracked
+   voltage while stage 2 samples it. Before, the third analysis of
+   frontend_noise set stage 1's switch off and let .noise find its own
+   operating point, in which the gates leaked to about 64 mV at ss_hot, so
+   stage 1's held mirror and common-mode copies carried no current and made
+   no noise. A noiseless 1 Mohm from a source at the tracked voltage now
+   holds each gate, and noise_post and model_char stop when a held gate sits
+   more than 10 mV from its tracked value (0.0 mV in every run below).
 
-   - The gain from the input to stage 1's hold gate. A wider, longer V/I
-     pair (needed for the headroom fix above) and a shorter degeneration
-     raise Gm, and every 1% of Gm at ss_hot takes about 1% off the stage
-     terms: 0.527 LSB at 144 uS, 0.501 at 150 uS (kept), 0.480 at 157 uS
-     and about 0.46 at 164 uS, where the full-scale current reaches 0.95 of
-     the stage range at ff_hot, past the architecture's 0.92 envelope.
-   - Filtered bias lines. The bias generator's share of the stages term
-     fell from 0.098 to 0.062 LSB with 1.8 pF on the I_ref and vnb diode
-     nodes (0.039 with 3.6 pF on both and on vpb). The total moved from
-     0.511 to 0.501 LSB.
-   - The comparator's copies in place of the hold MIM capacitors, with the
-     hold-gate capacitance kept, which left the noise at 0.497 LSB.
+   On the schematics the corrected estimate of the landed stage is 0.612 LSB
+   at ss_hot (T/H 0.115, V/I with stage 1 0.387, stages 2 to 14 0.460), where
+   the old analysis printed 0.491. Stage 1's M2 becomes the largest source of
+   the stages term (0.170 and 0.118 LSB a side), ahead of stage 2's own
+   diodes (0.117 and 0.103), stage 1's reference sinks (0.086 each) and its
+   output sources (0.080 and 0.075).
 
-   What remains is set by stage devices: stage 1's M1 (0.175 LSB a side)
-   and hold switch (0.156 a side), and in stage 2's sample its M1 and
-   switch, stage 1's reference sinks (0.077 each) and fixed output sources.
-   A switched-current cell samples about gamma kT/C on its hold gate, and
-   that reaches the input as gm times that voltage, so at a fixed settling
-   time the noise power grows with M1's gm per unit of signal current. The
-   lever left is M1 and M2 at a lower gm/I, which raises their V_GS by about
-   0.2 V in every stage. That takes the switch's overdrive at ss_cold (140 to
-   209 mV over the mismatch samples) to about zero unless the switch is made
-   complementary or bootstrapped first, and moves stage 1's input, against
-   which the V/I pair margin at ff_hot (95 mV) falls one for one. Neither
-   has been built yet, so the row stands in the pending list with its best
-   figure.
+   Noise law. With every node settling with time constant tau, each side's
+   sampled noise current referred to the next input is about
+   (kT/tau)(gamma gm1 + gm1^2 R_sw + sum of gamma gm of the devices that
+   inject into that input). At ss_hot and I_B the landed stage had M1
+   379 uS, M2 606 uS, fixed and common-mode sources 271 and 310 uS, reference
+   sinks 2 x 152 uS and a hold switch of 2.2 kohm (gm1 R_sw = 0.83). With
+   gamma = 0.9 that is 657 uS of the stage's own terms and 1,342 uS injected.
+   Three attempts were made on the corrected estimate, each a frontend_noise
+   and a stage_settle run at ss_hot on its own netlist (gm from an operating
+   point at I_B):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Stage 1 / stages 2 to 14 / total (LSB)
+        - Law's prediction, stage 1 / stages
+        - Settling at ss_hot
+        - Largest devices (LSB a side)
+      * - Landed stage, corrected
+        - 0.346 / 0.460 / 0.612
+        - (reference)
+        - 11.13 ns
+        - stage 1 M1 0.195, switch 0.140; M2 0.170 and 0.118
+      * - 1: hold switch 6 um wide (0.40 kohm, gm1 R_sw 0.15), 0.15 pF MIM
+          on each hold gate to keep tau
+        - 0.289 / 0.418 / 0.547
+        - 0.25 / 0.40
+        - 12.55 ns
+        - M1 0.185, switch 0.075; M2 0.154 and 0.120
+      * - 2: attempt 1 with M1, M2 and the common-mode copies twice as wide
+          and degenerated by poly (0.9 kohm under M1), no MIM capacitor
+        - 0.346 / 0.439 / 0.600
+        - not lower than attempt 1
+        - 11.05 ns
+        - M1 0.151, switch 0.094, M2's resistor 0.090 and M2 0.083 into
+          stage 1's own hold gate
+      * - 3: attempt 1 with the cascode repairs below, 0.19 pF of MIM, and the
+          estimated wire loads
+        - 0.271 / 0.394 / 0.515
+        - 0.24 / 0.38
+        - 13.53 ns without the wire loads
+        - M1 0.174, switch 0.070; M2 0.145 and 0.113
+      * - 4 (not kept): attempt 3 with I_B 1.125 times and the V/I's Gm with
+          it
+        - 0.258 / 0.374 / 0.492
+        - 
+        - not run
+        - V/I tail margin at ss_cold 2.7 mV, about 1 mW more at tt
+
+   Attempt 2 shows what degeneration costs in this cell. The wider units
+   were needed to keep the diode's voltage where the V/I's pair and tail can
+   take it (at 1.5 I_B, 0.719 V against 0.733 V at ss_hot), so gm1 fell only
+   to about 370 uS, and the held device's source node carries its resistor's
+   noise and M2's own into stage 1's hold gate through M2's gate
+   capacitance. The law predicts attempts 1 and 3 within 10% on the stages
+   term and about 15% low on stage 1, whose hold node also carries the V/I's
+   output capacitance.
+
+   Least noise within the limits. At ss_hot the structure reaches about
+   0.47 LSB within 10 mW at tt, 15 ns at ss_hot and the headroom at 1.71 V:
+   the hold switch is already at 0.15/gm1 (a switch of zero resistance would
+   take stage 1's own term from 405 to 346 uS, about 4% of the total);
+   tau can grow about 4% before the slowest decision (3.0 ns) and 6.9 tau
+   reach 15 ns; I_B can rise about 12% before the power row (attempt 4, 4.5%
+   less noise, with the V/I's tail at the edge of saturation at ss_cold);
+   reference sinks at gm/I 5 need about 0.1 V of degeneration that the sink
+   does not have (59 to 103 mV of margin over the corners), worth about 3%;
+   the output sources, 586 of the 1,498 uS that inject into the next diode,
+   have no voltage for degeneration (107 to 142 mV of margin on the PMOS side
+   at 1.5 I_B); and M1 and M2 degenerated at the same diode voltage gain
+   nothing (attempt 2). The track/hold (0.114) and the V/I (0.157) take
+   0.19 LSB of the total alone. 0.515 x 0.98 x 0.955 x 0.97 gives about
+   0.47 LSB, so the 0.4 LSB row is out of reach of this structure, and it
+   stands in the pending list with its best figure.
 
 Model ENOB held below 7.0 bits by the sampled noise
    In the CI run of a56d0eb, model_adc gives 6.910 bit at ff_hot, 6.920 at

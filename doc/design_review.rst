@@ -12,7 +12,10 @@ reader who had no part in it (cases 20 to 23, findings 10 to 13 of that
 review). The second landing was read by four readers who ran single benches
 in their own copies, and the revision that followed by one more. Cases 24 to
 29 are their findings 15 to 17, 23 and 28 and one of the lesser findings
-(24), those on calibration, the converter and the model.
+(24), those on calibration, the converter and the model. Cases 30 to 41 are
+the rest: the noise estimate and the stage's redesign for it, the comparator,
+the cascodes, the wiring between cells and the bias lines (findings 14, 18 to
+22, 24 to 27 and 29).
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +286,116 @@ in their own copies, and the revision that followed by one more. Cases 24 to
      - ``tests/test_converter.py`` applies the deliberate test bug
        ``tests/faults/valid_stuck_after_reset.patch`` to a copy and expects
        a failure.
+   * - 30
+     - .noise found its own operating point for stage 1 holding, in which the
+       hold gates leaked to 64 mV at ss_hot; stage 1's M2 and common-mode
+       copies were off and the estimate read 0.491 LSB, not 0.612.
+     - serious
+     - A noiseless 1 Mohm from a source at the tracked voltage holds each
+       gate during the held analysis; model_char runs the same deck.
+     - frontend_noise prints each hold gate's held and tracked voltage
+       (``noise_gate_*``) at every corner, and noise_post and model_char stop
+       on a difference over 10 mV; ``tests/test_noise.py`` (a floating gate
+       and a missing print fail).
+   * - 31
+     - The drawn stage and comparator cannot abut; 10.5 and 7.0 fF of sense
+       wiring took the low-power threshold at tt from 4.8% to 25.1%.
+     - serious
+     - Estimated wire loads on the residue nets (7.5 and 6.0 fF), the sense
+       nets (10.5 and 7.0 fF), holdp and holdn and the V/I's outputs in the
+       top level, the stage fixture and the front-end benches, until the
+       cells are drawn again as one tile (pending).
+     - stage_gain at every corner and sample in both speeds
+       (``comparator_threshold``); ``tests/test_top_netlist.py``.
+   * - 32
+     - A swap inside the common-centroid array passes LVS.
+     - moderate
+     - A check of each device's mean position in the array, with the tile's
+       redraw (pending, ``array_check``).
+     - Not built yet.
+   * - 33
+     - The comparator's copies drew 16.6 uA at tt and dropped 0.66 to 0.71 V,
+       and the latch's kick took their cascodes out of saturation at ss_hot.
+     - serious
+     - Copies of 1.35/4.4 um (the same 24 um2) draw 7.4 uA at tt into
+       65 kohm loads (0.48 V); in low power a series load of three times that
+       is switched in, so the sense swing is the same in both speeds. The
+       latch's inputs are sampled off the sense nodes before its tail fires,
+       so the kick stays inside the latch.
+     - stage_settle at every corner prints ``copy_cascode_margin_mv``, held
+       at or above zero by the rows ``copy_cascode_margin`` and
+       ``copy_cascode_margin_lowpower``.
+   * - 34
+     - The settling figure kept only steps over 0.5 I_R, while a small input
+       decides latest.
+     - moderate
+     - The figure is the slowest of every step after start-up.
+     - ``tests/test_stage_meas.py`` (a small late step sets the figure).
+   * - 35
+     - The output cascode (-26 mV at ss_hot) and the reference cascodes
+       (-116 and -158 mV) left saturation in transients.
+     - moderate
+     - Reference cascodes of standard threshold (the LVT ones left their
+       sinks 0.18 V spare), and the cascode gate vnc fed half from iref so
+       that it falls less in low power.
+     - stage_settle prints each group's least transient and settled margin
+       at every corner in both speeds, held by the rows
+       ``output_cascode_margin``, ``reference_cascode_margin`` and their
+       low-power rows.
+   * - 36
+     - Lesser findings: the hold switch's comment said 0.9 kohm (2.2 at
+       ss_hot); no wire load on holdp, holdn or the V/I's outputs; three
+       stages load the fixture's bias lines, fourteen the slice's;
+       slice_sine started four ngspice runs whatever its job count; the
+       layout scripts hold a net-agnostic router.
+     - minor
+     - Comments measured at the corners they name; the loads of case 31;
+       slice_sine prints each bias line's departure at the stages' sampling
+       instants and runs no more ngspice processes at once than the cores
+       that signoff hands it; the router goes with the redraw (pending).
+     - ``bias_*_deviation_mv`` and ``wall_*_s`` of slice_sine;
+       ``tests/test_slice_bench.py``.
+   * - 37
+     - A lower gm/I on M1 raises stage 1's input by about 0.2 V, which the
+       V/I's pair and tail cannot share by moving the input common mode.
+     - serious
+     - M1 is not taken to a lower gm/I: the degenerated attempt kept the
+       diode's voltage and gained nothing (design notes, "Input-referred
+       noise above the row").
+     - frontend_ac's pair and tail margins at every corner (rows
+       ``vi_pair_margin`` and ``vi_tail_margin``), and slice_sine's least
+       margins over its record (``vi_pair_margin_transient`` and
+       ``vi_tail_margin_transient``).
+   * - 38
+     - The output node has no room for quieter sources at the new diode
+       voltage, on either side.
+     - serious
+     - The sources keep their form; both sides are held settled and in
+       transients.
+     - stage_settle's ``output_nmos_margin_mv`` and ``output_pmos_margin_mv``
+       (and ``_settled``), rows ``output_nmos_margin``,
+       ``output_pmos_margin`` and their low-power rows.
+   * - 39
+     - The noise budget of 0.40 LSB cannot be met as split.
+     - serious
+     - Three attempts on the corrected estimate with the law's prediction
+       beside each, and the least noise the structure reaches within the
+       power, settling and headroom limits (about 0.47 LSB); the row stays
+       pending with its best figure.
+     - frontend_noise's breakdown at ss_hot for each attempt (design notes,
+       "Input-referred noise above the row").
+   * - 40
+     - 0.42 LSB of noise gives less than 7.0 bit at ff_hot through the
+       converter.
+     - serious
+     - As case 28; the enob row follows input_noise and stays pending.
+     - model_adc's ``enob`` at every corner.
+   * - 41
+     - A bootstrapped hold switch adds 170 to 280 MOSFETs and takes
+       slice_sine at ss_hot past its run limit.
+     - moderate
+     - A wider LVT switch (6 um, 0.40 kohm at ss_hot), no boost: the PMOS
+       half of a complementary switch conducted only 0.11 to 0.15 mS at the
+       diode's voltage, and a native switch leaked in low-power hold.
+     - CI's bench-time table with the slice's MOSFET count
+       (``tools/bench_times.py``); settling and noise at ss_hot.

@@ -48,7 +48,7 @@ def lines():
         out_p, out_n = (f"r{k + 1}p_w", f"r{k + 1}n_w") if k < STAGES else ("resp", "resn")
         yield (f"Xstage{k} vdd_stages vss r{k}p r{k}n {out_p} {out_n} track_{phase} "
                f"sense{k}p sense{k}n steer{k}p steer{k}pb steer{k}n steer{k}nb vpb vpc vnb vnc stage")
-        yield (f"Xcomp{k} vdd_comparators vss sense{k}p sense{k}n latch_{phase} "
+        yield (f"Xcomp{k} vdd_comparators vss sense{k}p sense{k}n latch_{phase} speed "
                f"steer{k}p steer{k}pb steer{k}n steer{k}nb {bit} {bit}_b comparator")
         if k < STAGES:
             yield f"Vmon{k + 1}p r{k + 1}p_w r{k + 1}p 0"
