@@ -73,13 +73,16 @@ def speed_figures(binary, params, folder, cycles=SINE_CYCLES, stages_file=None):
     ramp = ramp_record()
     ramp_bits = convert(binary, params_file, ramp, SEED["ramp"], folder / "ramp", stages_file)
     write_ramp(folder / "ramp.txt", ramp[0], ramp_bits)
-    fit = fit_ramp_file(folder / "ramp.txt", FULL_SCALE_V, CODE_MID)
+    # A stage stuck on one decision leaves its bit constant; its weight keeps the nominal value,
+    # which changes no code of this ramp, and the figure stuck_bits says so.
+    fit = fit_ramp_file(folder / "ramp.txt", FULL_SCALE_V, CODE_MID, stuck="nominal")
     words = words_of_fit(fit)
     write_words(folder / "words.txt", words)
 
     ramp_codes = converter_codes(ramp_bits, words)
     figures = {"missing_codes": missing_codes(ramp_codes, ramp[0], FULL_SCALE_V),
-               "inl_lsb": fit.residual_max, "fit_rms_lsb": fit.residual_rms, "fit_cubic": fit.cubic}
+               "inl_lsb": fit.residual_max, "fit_rms_lsb": fit.residual_rms, "fit_cubic": fit.cubic,
+               "stuck_bits": len(fit.stuck)}
     differences = rtl_differences(folder / "words.txt", folder / "ramp" / "bits.txt", ramp_codes, params,
                                   folder / "rtl_ramp")
     for name, record_cycles in (("enob", cycles), ("enob_dc", DC_CYCLES)):

@@ -405,8 +405,9 @@ Complementary hold switch weak at the diode's voltage
    (an operating point of one stage), a tenth of the NMOS half, because the
    diode sits at 0.68 to 0.75 V and the PMOS gate only reaches 0 V. A well
    on the diode node would also couple the next input into the held gate.
-   The switch is a wider LVT NMOS instead (6/0.15 um, 0.40 kohm at ss_hot
-   with the diode at I_B).
+   The switch is a wider LVT NMOS instead (4/0.15 um in the end, 0.61 kohm at
+   ss_hot with the diode at I_B; see "Hold switch charge and residue
+   linearity at ff_hot").
 
 Native hold switch leaking in low-power hold
    A native nfet_03v3_nvt switch (4/0.5 um) passed a diode raised by
@@ -425,6 +426,42 @@ Held mirrors out of saturation in low-power mode
    at ff_hot. Half of the diode's current now comes from iref at both speeds
    (4.5 uA fixed and 4.5 or 1.1 uA from vpb), and every margin of
    stage_settle is positive at the four corners in both speeds.
+
+Reference cascodes out of saturation while the steering switches move
+   With the new comparator, whose decisions come faster, the reference
+   cascodes dipped to -18 mV at ss_hot (stage_settle). At the decision one
+   switch of a pair opens as its driver's first inverter falls, and its
+   partner closes only when the second inverter has risen, so for a moment
+   neither conducts and the sink pulls its cascode's drain down. Skewing the
+   drivers (slow first fall, high switching point) made it worse (-36 mV);
+   stronger drivers (pull-downs 1.5 um, second inverters 3 and 1.5 um) and
+   switches of 1.5 um in place of 1 um took it to +9.5 mV at ss_hot. Switches
+   of 2 um gave +15.4 mV, but see below.
+
+Hold switch charge and residue linearity at ff_hot
+   With the hold switch 6 um wide and steering switches of 2 um,
+   stage_residue read 0.146 %FS at ff_hot against the row's 0.1. Each was
+   tried alone at ff_hot: steering switches of 1.5 and 1 um gave 0.123 and
+   0.093 %FS with the 6 um hold switch, and a 4 um hold switch gave 0.042 with
+   1 um steering switches and 0.046 with 1.5 um ones. The channel charge of
+   the wide hold switch, which depends on the held level, sets most of it. The
+   hold switch is 4 um (0.61 kohm at ss_hot, 0.23/gm1, still under the 0.3/gm1
+   that the noise law asks) and the steering switches 1.5 um; settling at
+   ss_hot moved from 13.57 to 13.93 ns.
+
+Comparator threshold under the sense wiring in low power
+   With the estimated sense wiring (10.5 and 7.0 fF), stage_gain at tt put
+   every low-power threshold of the landed comparator between 32% and 59% of
+   the range. The comparator now samples its latch inputs off the sense
+   nodes before the tail fires, so the kick stays inside the latch, and its
+   copies draw 7.4 uA at tt into 65 kohm. That left samples whose diodes and
+   copies alone put the low-power decision near 11% at 13 to 19%, because in
+   low power the copies' quartered current gave a quarter of the sense
+   signal over the same latch offset. A series load of three times the
+   resistance, shorted by a PMOS switch in fast mode, now gives the sense
+   nodes the same swing in both speeds (the comparator takes the speed pin).
+   stage_gain then read at most 8.6, 9.1, 9.5 and 8.5% at tt, ss_hot, ss_cold
+   and ff_hot over ten samples and both speeds.
 
 Open
 ----
@@ -714,7 +751,7 @@ Input-referred noise above the row
         - 11.13 ns
         - stage 1 M1 0.195, switch 0.140; M2 0.170 and 0.118
       * - 1: hold switch 6 um wide (0.40 kohm, gm1 R_sw 0.15), 0.15 pF MIM
-          on each hold gate to keep tau
+          on each hold gate to keep tau (the switch is 4 um in the end)
         - 0.289 / 0.418 / 0.547
         - 0.25 / 0.40
         - 12.55 ns
@@ -750,8 +787,9 @@ Input-referred noise above the row
 
    Least noise within the limits. At ss_hot the structure reaches about
    0.47 LSB within 10 mW at tt, 15 ns at ss_hot and the headroom at 1.71 V:
-   the hold switch is already at 0.15/gm1 (a switch of zero resistance would
-   take stage 1's own term from 405 to 346 uS, about 4% of the total);
+   the hold switch is at 0.23/gm1, held back from 0.15/gm1 by the residue's
+   linearity at ff_hot (a switch of zero resistance would take stage 1's own
+   term from 435 to 346 uS, about 5% of the total);
    tau can grow about 4% before the slowest decision (3.0 ns) and 6.9 tau
    reach 15 ns; I_B can rise about 12% before the power row (attempt 4, 4.5%
    less noise, with the V/I's tail at the edge of saturation at ss_cold);
@@ -810,11 +848,16 @@ Changes to the architecture's numbers
 - The residue gain before calibration is 1.5905 in fast mode and 1.5900 in
   low power (stage_gain at tt, schematics), with a dummy on each hold switch.
 - I_ref is about 0.79 I_B (35.6 uA fast, 9.5 uA low power, stage_gain at tt).
-- The hold gate is about 0.28 pF of gate capacitance alone, with no MIM
-  capacitor: the comparator's long copies take its place. The hold switch
-  is 1.26 um wide (about 0.9 kohm), to pay for the drawn hold-gate wiring.
-- The comparator senses drain-voltage copies of the two hold gates with a
-  StrongARM latch, and its steering outputs come in both polarities so that
-  I_ref splits equally while a stage tracks.
+- Each hold gate carries a 0.19 pF MIM capacitor beside its gates, sized so
+  that settling at ss_hot stays under 15 ns, and the hold switch is an LVT
+  NMOS of 4/0.15 um (0.61 kohm at ss_hot, 0.23/gm1).
+- The reference cascodes are of standard threshold, and half of the current
+  in the cascode gate's diode comes from iref at both speeds (vnc 0.98 V at
+  tt in fast mode, 0.89 V in low power).
+- The comparator senses drain-voltage copies of the two hold gates (7.4 uA
+  at tt) on 65 kohm loads, with three times that added in low power. Its
+  StrongARM latch samples its inputs off the sense nodes before it fires, and
+  its steering outputs come in both polarities so that I_ref splits equally
+  while a stage tracks. It takes the speed pin.
 - The V/I pair sits in wells tied to vdd, w=4 l=0.9 m=16, with Gm 151.9 uS
   at tt; the bias generator has 1.8 pF filters on its I_ref and vnb diodes.

@@ -394,7 +394,7 @@ the cascodes, the wiring between cells and the bias lines (findings 14, 18 to
      - A bootstrapped hold switch adds 170 to 280 MOSFETs and takes
        slice_sine at ss_hot past its run limit.
      - moderate
-     - A wider LVT switch (6 um, 0.40 kohm at ss_hot), no boost: the PMOS
+     - A wider LVT switch (4 um, 0.61 kohm at ss_hot), no boost: the PMOS
        half of a complementary switch conducted only 0.11 to 0.15 mS at the
        diode's voltage, and a native switch leaked in low-power hold.
      - CI's bench-time table with the slice's MOSFET count

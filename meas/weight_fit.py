@@ -22,6 +22,7 @@ class WeightFit(NamedTuple):
     mid: float
     residual_rms: float            # codes, over the ramp
     residual_max: float
+    stuck: tuple = ()              # bits, b13 first, that never changed and kept their nominal weight
 
     def raw(self, bits):
         return bits_matrix(bits) @ self.weights + self.offset
@@ -97,13 +98,22 @@ def _check_order(weights):
                          "the bit order looks reversed")
 
 
-def fit_weights(levels, bits, full_scale, mid=128.0, cubic=True):
+def nominal_weights(mid=128.0):
+    """Radix-1.6 weights in codes, b13 first, as the converter loads them at reset."""
+    return 2 * mid / 1.6 ** np.arange(1, STAGES + 1)
+
+
+def fit_weights(levels, bits, full_scale, mid=128.0, cubic=True, stuck="refuse"):
     """Bit weights, offset and third-order term that map a DC ramp's bits to its levels.
 
     The target of each level is mid + mid*level/full_scale codes. The weights and
     offset minimise the squared error of s + cubic*(s - mid)^3 against it, solved by
     linear least squares with the cubic's regressor taken from the previous pass.
+    A bit that never changes along the ramp is refused, or with stuck="nominal" keeps its
+    nominal weight, since the offset then takes up its constant part.
     """
+    if stuck not in ("refuse", "nominal"):
+        raise ValueError(f"stuck must be 'refuse' or 'nominal', not {stuck!r}")
     levels = np.asarray(levels, dtype=float)
     b = bits_matrix(bits)
     if levels.ndim != 1 or levels.size != b.shape[0]:
@@ -118,28 +128,34 @@ def fit_weights(levels, bits, full_scale, mid=128.0, cubic=True):
         raise ValueError("full_scale must be positive")
 
     target = mid + mid * levels / full_scale
-    basis = np.column_stack([b, np.ones(levels.size)])
+    constant = np.all(b == b[0], axis=0) if stuck == "nominal" else np.zeros(STAGES, dtype=bool)
+    free = ~constant
+    fixed = b[:, constant] @ nominal_weights(mid)[constant]
+    basis = np.column_stack([b[:, free], np.ones(levels.size)])
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
         raise CalibrationError("a bit never changes along the ramp, its weight is not determined")
 
+    count = int(np.count_nonzero(free))
+    weights = nominal_weights(mid)
     cubic_term = 0.0
     raw = target.copy()
     for _ in range(CUBIC_PASSES if cubic else 1):
         columns = [basis, ((raw - mid) ** 3)[:, None]] if cubic else [basis]
-        solution, *_ = np.linalg.lstsq(np.hstack(columns), target, rcond=None)
-        weights, offset = solution[:STAGES], solution[STAGES]
-        cubic_term = solution[STAGES + 1] if cubic else 0.0
+        solution, *_ = np.linalg.lstsq(np.hstack(columns), target - fixed, rcond=None)
+        weights[free], offset = solution[:count], solution[count]
+        cubic_term = solution[count + 1] if cubic else 0.0
         raw = b @ weights + offset
 
     _check_order(weights)
-    fit = WeightFit(weights, float(offset), float(cubic_term), mid, 0.0, 0.0)
+    fit = WeightFit(weights, float(offset), float(cubic_term), mid, 0.0, 0.0,
+                    tuple(13 - k for k in np.flatnonzero(constant)))
     error = fit.codes(b) - target
     return fit._replace(residual_rms=float(np.sqrt(np.mean(error**2))), residual_max=float(np.max(np.abs(error))))
 
 
-def fit_ramp_file(path, full_scale, mid=128.0, cubic=True):
+def fit_ramp_file(path, full_scale, mid=128.0, cubic=True, stuck="refuse"):
     ramp = read_ramp(path)
-    return fit_weights(ramp.levels, ramp.bits, full_scale, mid, cubic)
+    return fit_weights(ramp.levels, ramp.bits, full_scale, mid, cubic, stuck)
 
 
 # CODES

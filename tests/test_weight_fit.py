@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas.converter import codes, words_of_fit
-from meas.weight_fit import (CalibrationError, fit_ramp_file, fit_weights, missing_codes, read_ramp,
+from meas.weight_fit import (CalibrationError, fit_ramp_file, fit_weights, missing_codes, nominal_weights, read_ramp,
                              write_ramp)
 
 CASES = Path(__file__).parent / "cases"
@@ -114,6 +114,39 @@ def test_a_bit_that_never_changes_cannot_be_calibrated():
     with pytest.raises(ValueError) as refused:
         fit_weights(levels[:500], bits[:500], FULL_SCALE, MID)
     assert not isinstance(refused.value, CalibrationError)
+
+
+def test_a_stuck_bit_keeps_its_nominal_weight_when_asked():
+    levels, bits, weights, offset = ramp(seed=7, noise=0.0)
+    stuck = bits.copy()
+    stuck[:, 10] = 1                       # b3 high along the whole ramp
+    s = stuck @ weights + offset
+    order = np.argsort(s, kind="stable")
+    levels = (s[order] + 1e-9 * np.arange(LEVELS) - MID) / MID * FULL_SCALE
+    stuck = stuck[order]
+    fit = fit_weights(levels, stuck, FULL_SCALE, MID, stuck="nominal")
+    assert fit.stuck == (3,)
+    assert fit.weights[10] == pytest.approx(256 / 1.6 ** 11)
+    free = np.arange(STAGES) != 10
+    assert np.max(np.abs(fit.weights[free] - weights[free])) < 1e-4
+    # the offset takes up the difference between the true and the nominal weight
+    assert fit.offset == pytest.approx(offset + weights[10] - 256 / 1.6 ** 11, abs=1e-4)
+    assert fit.residual_max < 1e-4
+
+
+def test_nominal_weights_are_the_converters_reset_set():
+    nominal = nominal_weights(MID)
+    assert nominal[0] == pytest.approx(40960 / 256)
+    assert nominal[13] == pytest.approx(91 / 256, abs=0.5 / 256)
+    assert np.all(nominal[:-1] / nominal[1:] == pytest.approx(1.6))
+
+
+def test_unknown_stuck_rule_fails():
+    levels, bits, _, _ = ramp(seed=6)
+    with pytest.raises(ValueError, match="stuck"):
+        fit_weights(levels, bits, FULL_SCALE, MID, stuck="ignore")
+    fit = fit_weights(levels, bits, FULL_SCALE, MID, stuck="nominal")
+    assert fit.stuck == ()
 
 
 # RAMP FILE
