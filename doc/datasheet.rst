@@ -12,12 +12,14 @@ weights, an offset and a third-order term that an offline least-squares fit
 finds on a DC ramp. The speed pin selects 32 MS/s, or 8 MS/s at a quarter of
 the bias current.
 
-Every figure below names where it comes from. "Extracted" is the drawn stage
-and comparator simulated from their extracted netlists, "schematic" is the
-track/hold, V/I, bias and clock phases as hand-written netlists with
-estimated wire loads, "transistors" is the whole slice of them in one
-ngspice run, and "model" is the real-number SystemVerilog model with its
-parameters from block runs at the same corner. Noise figures are estimates
+Every figure below names where it comes from. "Schematic" is the blocks as
+hand-written netlists with estimated wire loads between them, "transistors"
+is the whole slice of them in one ngspice run, and "model" is the
+real-number SystemVerilog model with its parameters from block runs at the
+same corner. The stage and comparator were redesigned for noise on their
+schematics after they were first drawn, so no figure below comes from an
+extracted layout until they are drawn again; the layout section gives the
+areas of the earlier drawn cells. Noise figures are estimates
 from .noise, because ngspice has no periodic noise analysis and its devices
 are silent in transient.
 
@@ -118,13 +120,13 @@ decision delays that the whole slice shows at its corners.
      - Figure
      - Source
    * - Setup margin at the capture edge, every bit, fast mode
-     - at least 11.1 ns (ss_hot)
-     - transistors (slice_sine, CI run of a56d0eb)
+     - at least 11.2 ns (ss_hot)
+     - transistors (slice_sine, CI run of 8f766d6)
    * - Hold margin at the capture edge, every bit, fast mode
-     - at least 17.0 ns (ff_hot)
+     - at least 16.7 ns (ff_hot)
      - transistors (slice_sine, same run)
    * - Bit change after its launching edge, every bit, fast mode
-     - 1.41 ns (ff_hot) to 4.48 ns (ss_hot), none outside 0.8 to 6.0 ns
+     - 1.09 ns (ff_hot) to 4.41 ns (ss_hot), none outside 0.8 to 6.0 ns
      - transistors (slice_sine, same run, ``launch_min_ns``,
        ``launch_max_ns``, ``launch_outside_window``)
    * - Last bit (b0) of sample n captured
@@ -210,11 +212,11 @@ Performance
 -----------
 
 The figures below are the worst over the four corners and, where a row asks
-for it, ten mismatch samples, from one CI run of commit a56d0eb on a fresh
-clone (``signoff run signoff/slice.toml`` and ``signoff run
-signoff/stage.toml``, 28 minutes on 8 cores). The margin is the distance to
-the limit, negative where the row is not met. The logic rows run once, with
-their own timing corners in the stock flow.
+for it, ten mismatch samples, from one CI run of commit 8f766d6 on a fresh
+clone (``signoff run signoff/slice.toml``, 27 minutes on 8 cores for the
+whole ``.ci/run``). The margin is the distance to the limit, negative where
+the row is not met. The logic rows run once, with their own timing corners
+in the stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -228,80 +230,80 @@ their own timing corners in the stock flow.
      - Bench
    * - residue_gain
      - 1.50 to 1.70, every corner and sample
-     - 1.5485 (ss_cold, sample 2) to 1.6222
-     - 0.0485
-     - extracted
+     - 1.5684 (ff_hot, sample 9) to 1.6190
+     - 0.0684
+     - schematic
      - stage_gain
    * - residue_linearity
      - at most 0.1 %FS
-     - 0.0716 %FS (ff_hot)
-     - 0.028 %FS
-     - extracted
+     - 0.046 %FS (ff_hot)
+     - 0.054 %FS
+     - schematic
      - stage_residue
    * - settling_fast
      - at most 15 ns
-     - 13.51 ns (ss_hot)
-     - 1.49 ns
-     - extracted
+     - 13.93 ns (ss_hot)
+     - 1.07 ns
+     - schematic
      - stage_settle
    * - settling_lowpower
      - at most 60 ns
-     - 50.17 ns (ss_cold)
-     - 9.83 ns
-     - extracted
+     - 30.22 ns (ss_hot)
+     - 29.78 ns
+     - schematic
      - stage_settle
    * - stage_stability
      - at most 5% overshoot
-     - 0.448% (ss_cold)
-     - 4.55%
-     - extracted
+     - 0.021% (ss_cold)
+     - 4.98%
+     - schematic
      - stage_settle
    * - track_bandwidth
      - at least 500 MHz at ss_cold
-     - 950 MHz
-     - 450 MHz
+     - 935 MHz
+     - 435 MHz
      - schematic
      - frontend_ac
    * - track_bandwidth_typical (stretch)
      - at least 1000 MHz at tt
-     - 1234 MHz
-     - 234 MHz
+     - 1213 MHz
+     - 213 MHz
      - schematic
      - frontend_ac
    * - input_noise
      - at most 0.4 LSB at ss_hot
-     - 0.491 LSB, an estimate from .noise, not met
-     - -0.091 LSB
-     - schematic front end, extracted stage
+     - 0.509 LSB, an estimate from .noise, not met
+     - -0.109 LSB
+     - schematic
      - frontend_noise
    * - function_typical
      - at least 7.0 bit at tt
-     - 7.685 bit
-     - 0.685 bit
+     - 7.840 bit
+     - 0.840 bit
      - transistors
      - slice_sine
    * - function
      - at least 7.0 bit, every corner
-     - 7.684 bit (ff_hot)
-     - 0.684 bit
+     - 7.816 bit (ff_hot)
+     - 0.816 bit
      - transistors
      - slice_sine
    * - power_fast
      - at most 10 mW at tt
-     - 8.869 mW
-     - 1.131 mW
+     - 8.281 mW
+     - 1.719 mW
      - transistors
      - slice_sine
    * - power_lowpower
      - at most 3 mW at tt
-     - 2.482 mW
-     - 0.518 mW
+     - 2.299 mW
+     - 0.701 mW
      - transistors
      - slice_lowpower
    * - enob
      - at least 7.0 bit, every corner
-     - 6.910 bit (ff_hot), not met
-     - -0.090 bit
+     - 6.874 bit (ss_hot), not met
+     - -0.126 bit
      - model, through the converter's arithmetic
      - model_adc
    * - missing_codes
@@ -312,14 +314,14 @@ their own timing corners in the stock flow.
      - model_adc
    * - enob_lowpower (stretch)
      - at least 7.3 bit
-     - 6.123 bit (ss_hot), not met
-     - -1.177 bit
+     - 6.075 bit (ss_hot), not met
+     - -1.225 bit
      - model
      - model_adc
    * - model_agreement
      - at most 1.0 LSB rms at tt
-     - 0.251 LSB
-     - 0.749 LSB
+     - 0.124 LSB
+     - 0.876 LSB
      - model against transistors
      - slice_sine
    * - radix_bench
@@ -360,53 +362,62 @@ their own timing corners in the stock flow.
      - radix_flow
    * - comparator_threshold (project row)
      - within 12.5% of the stage range, every corner and sample, both speeds
-     - 39.2% (ss_hot, low power, sample 8), not met
-     - -26.7%
-     - extracted
+     - 9.24% (ss_cold, sample 2)
+     - 3.26%
+     - schematic
      - stage_gain
    * - lowpower_conversion (project row)
      - eight DC inputs within 2 LSB at 8 MS/s, every corner
-     - 0.630 LSB (ss_hot)
-     - 1.37 LSB
+     - 1.22 LSB (ff_hot)
+     - 0.78 LSB
      - transistors
      - slice_lowpower
    * - converter_rtl, converter_rtl_lowpower (project rows)
-     - no code of the RTL differs from the converter's arithmetic, every
-       corner
+     - no code of the RTL differs from the converter's arithmetic, every corner
      - 0 of 8192 codes a corner and speed
      - met
      - logic on the model's bits
      - model_adc
    * - bit_launch_window (project row)
-     - no bit change outside 0.8 to 6.0 ns after its launching edge, every
-       corner
-     - 0 (1.41 to 4.48 ns)
-     - 0.61 ns early, 1.52 ns late
+     - no bit change outside 0.8 to 6.0 ns after its launching edge, every corner
+     - 0 (1.09 to 4.41 ns)
+     - 0.29 ns early, 1.59 ns late
      - transistors
      - slice_sine
    * - vi_pair_margin, vi_tail_margin (project rows)
      - at least 0 mV, both speeds, every corner
-     - 114.9 mV (ff_hot), 23.8 mV (ss_cold)
+     - 113.7 mV (ff_hot), 24.2 mV (ss_cold)
      - as shown
      - schematic
      - frontend_ac
-   * - settling_fast, drawn stage alone
-     - at most 15 ns
-     - 13.51 ns (ss_hot)
-     - 1.49 ns
-     - extracted
-     - stage_settle (signoff/stage.toml)
+   * - vi_pair_margin_transient, vi_tail_margin_transient (project rows)
+     - at least 0 mV over the sine record, every corner
+     - 99.5 mV (ff_hot), 27.5 mV (ss_cold)
+     - as shown
+     - transistors
+     - slice_sine
+   * - output_cascode_margin, reference_cascode_margin, copy_cascode_margin (project rows)
+     - at least 0 mV in transients, both speeds, every corner
+     - 34.1 mV (ss_hot), 9.5 mV (ss_hot), 261.8 mV (ss_hot, low power)
+     - as shown
+     - schematic
+     - stage_settle
+   * - output_nmos_margin, output_pmos_margin (project rows)
+     - at least 0 mV in transients, both speeds, every corner
+     - 34.1 mV (ss_hot), 82.9 mV (ff_hot, low power)
+     - as shown
+     - schematic
+     - stage_settle
 
-Three rows are not met and stand in the pending list. The noise estimate
-splits at ss_hot into 0.115 LSB from the track/hold, 0.163 from the V/I,
-0.329 from stage 1 and 0.306 from stages 2 to 14. The model carries the same
-sampled noise (0.436 to 0.490 LSB over the corners), and its ENOB follows
-it. With its noise entries set to zero the tt parameters give 7.878 bit
-through the converter's arithmetic, and the transistor slice, whose devices
-are silent in transient, converts at 7.68 to 7.81 bit. One mismatch sample of ten puts the comparator threshold outside
-the redundancy in low power. The design notes keep the attempts on each.
+Two rows are not met and stand in the pending list. The noise estimate
+splits at ss_hot into 0.114 LSB from the track/hold, 0.153 from the V/I,
+0.269 from stage 1 and 0.388 from stages 2 to 14. The model carries the
+same sampled noise and its ENOB follows it, while the transistor slice,
+whose devices are silent in transient, converts at 7.82 to 7.84 bit. The
+design notes keep the attempts and the analysis.
 
-The model's figures at each corner, fast mode then low power:
+The model's figures at each corner, fast mode then low power (model_adc in
+the same CI run):
 
 .. list-table::
    :header-rows: 1
@@ -414,41 +425,34 @@ The model's figures at each corner, fast mode then low power:
    * - Corner
      - ENOB at 15.008 MHz
      - ENOB near DC (23 kHz)
-     - Noise (LSB rms)
      - ENOB at 8 MS/s (3.75 MHz)
      - Missing codes
    * - tt
-     - 6.956
-     - 6.962
-     - 0.466
-     - 6.256
+     - 6.927
+     - 6.934
+     - 6.158
      - 0, 0
    * - ss_cold
-     - 7.022
-     - 7.046
-     - 0.436
-     - 6.268
+     - 6.977
+     - 6.995
+     - 6.205
      - 0, 0
    * - ss_hot
-     - 6.920
-     - 6.911
-     - 0.490
-     - 6.123
+     - 6.874
+     - 6.896
+     - 6.075
      - 0, 0
    * - ff_hot
-     - 6.910
-     - 6.924
-     - 0.484
-     - 6.275
+     - 6.889
+     - 6.872
+     - 6.124
      - 0, 0
 
-The noise column is the model's sampled noise referred to the input, from
-the same parameters, which are unchanged since the CI run of e93e90b. ENOB
-near DC and at 15 MHz agree within 0.03 bit at every corner, so the
+ENOB near DC and at 15 MHz agree within 0.03 bit at every corner, so the
 model's track/hold aperture, third-order terms and stage memory cost no
 measurable resolution at 15 MHz. On slice_sine's own 32 sampling instants
-the model's calibrated codes lie within 0.121 to 0.251 LSB rms of the
-transistor slice's over the corners, 0.922 LSB at the most.
+the model's calibrated codes lie within 0.124 to 0.258 LSB rms of the
+transistor slice's over the corners, 0.561 LSB at the most.
 
 Every model ENOB above is (SINAD - 1.76)/6.02 of the converter's 8-bit codes,
 with SINAD measured on the -0.5 dBFS sine itself and not referred to full
@@ -464,7 +468,9 @@ noise added, as their definition says.
 Model under stage mismatch
 --------------------------
 
-The model above gives its fourteen stages the corner's one set of values.
+This record was made on the stage and comparator before their redesign for
+noise and has not been run again. The model above gives its fourteen stages
+the corner's one set of values.
 ``make mismatch`` of be0f80c (doc/results/mismatch.txt) draws each stage's
 gain, output offset and threshold from the spread of stage_gain's ten
 mismatch samples at the same corner and speed, 20 fixed draws, and
@@ -504,7 +510,7 @@ draw can lose codes, and one draw of twenty (the same draw at both corners)
 leaves a stage's bit constant over the whole ramp, so the fit cannot
 determine its weight and refuses the ramp. The spread behind the low-power
 threshold is set mostly by one of stage_gain's ten samples, the one that
-holds the comparator threshold row open.
+held the comparator threshold row open at the time.
 
 Power by block
 --------------
@@ -520,38 +526,38 @@ same CI run). The rest of the total is the 10 uA reference current.
      - Fast (mW)
      - Low power (mW)
    * - 14 stages
-     - 7.303
-     - 1.987
+     - 7.275
+     - 1.972
    * - 14 comparators
-     - 1.057
-     - 0.345
+     - 0.532
+     - 0.165
    * - V/I
-     - 0.166
+     - 0.165
      - 0.047
    * - Bias generator
-     - 0.162
-     - 0.044
+     - 0.182
+     - 0.069
    * - Clock phases
-     - 0.162
-     - 0.041
+     - 0.109
+     - 0.027
    * - Track/hold
      - 0.000
      - 0.000
    * - Whole slice
-     - 8.869
-     - 2.482
+     - 8.281
+     - 2.299
 
-Over the corners the fast-mode total runs from 7.94 mW (ss_cold) to 9.94 mW
-(ff_hot), and the low-power total from 2.21 to 2.81 mW. The radix converter
-is not in these figures.
+Over the corners the fast-mode total runs from 7.40 mW (ss_cold) to 9.31 mW
+(ff_hot). The radix converter is not in these figures.
 
 Layout
 ------
 
-The stage and its comparator are drawn in Magic Tcl from the kit's device
-generators, pass Magic and KLayout DRC and netgen LVS, and are simulated from
-their extracted netlists in every bench above (``signoff/stage.toml`` ends
-``SIGNOFF PASS``).
+The stage and its comparator were drawn in Magic Tcl from the kit's device
+generators before their redesign for noise. Those cells still pass DRC, but
+they no longer match the schematics, so no bench above simulates them and
+``signoff/stage.toml`` ends ``SIGNOFF OPEN`` until they are drawn again. The
+areas below are those of the earlier cells.
 
 .. list-table::
    :header-rows: 1
@@ -577,8 +583,8 @@ Curves
 
 .. image:: img/stage_residue_tt.png
 
-Residue transfer of one extracted stage at tt, with its error from the fitted
-line (stage_residue, CI run of a56d0eb).
+Residue transfer of one stage at tt, schematic with estimated wire loads,
+with its error from the fitted line (stage_residue, CI run of 8f766d6).
 
 .. image:: img/stage_settle_tt.png
 
@@ -592,7 +598,8 @@ codes at the same instants through the same weights (slice_sine, same run).
 .. image:: img/model_enob.png
 
 Calibrated model against input frequency and amplitude, at tt and ff_hot in
-both speeds (``make sweeps`` of commit a56d0eb, doc/results/sweeps.txt).
+both speeds (``make sweeps`` of commit a56d0eb, doc/results/sweeps.txt, on
+the model parameters of the earlier stage; not run again since the redesign).
 Above 4 MHz the low-power rate undersamples.
 
 .. image:: img/stage_layout.png

@@ -461,40 +461,17 @@ Comparator threshold under the sense wiring in low power
    resistance, shorted by a PMOS switch in fast mode, now gives the sense
    nodes the same swing in both speeds (the comparator takes the speed pin).
    stage_gain then read at most 8.6, 9.1, 9.5 and 8.5% at tt, ss_hot, ss_cold
-   and ff_hot over ten samples and both speeds.
+   and ff_hot over ten samples and both speeds. The earlier open entry on one
+   sample (sample 8 at 31 to 39% in low power) is closed with it; note that a
+   sample's number names another draw once devices are added to the
+   netlists, because the kit draws each device's mismatch in order.
 
 Open
 ----
 
-Comparator threshold of one mismatch sample in low power
-   With both cells balanced, the CI run's stage_gain (10 samples at four
-   corners, the far bracket edge) puts every threshold of nine samples
-   within 10.0% of the range in both speeds. Sample 8 stays outside at
-   every corner in low power (31.4% to 39.2%) and at tt and ss_cold in fast
-   mode (13.5% and 16.5%), 6 of 80 values. At ss_hot its low-power decision
-   is still -1 at +16.7% and the next level up, +39.2%, decides +1. The driver's middle level in that sample sits 21% to
-   28% of the range low in low power, and with the comparator's extracted capacitance removed
-   the sample still reads 14.7% at ff_hot, so mismatch, not wiring, sets
-   it. It lies far outside the other nine (a tail rather than a wider
-   spread), and it has not been traced to a device. Attempts recorded on
-   this row:
-
-   - The StrongARM latch behind resistor-loaded sense nodes and long
-     copies, in place of the minimum latch on one-unit copies (thresholds
-     from up to 93% down to 11.7% on the schematics; "Comparator offset
-     under mismatch").
-   - Three other comparator arrangements on the first drawn cells, which
-     put the low-power threshold at 11.8% to 48.5% at tt without mismatch.
-   - Both layouts balanced (six comparator versions and the stage's sense
-     pairs, above), which took the low-power offset without mismatch from
-     about +13% to 1.7% at ff_hot and 10 of 80 values outside to 6, all
-     from sample 8.
-
-   The lever left is the low-power gain ahead of the latch: a larger sense
-   signal at low power, or switched degeneration of M1, M2 and the copies
-   there. The row stands in the pending list with this figure.
-
 Model mismatch draws
+   This record is of the stage and comparator before the noise redesign and
+   has not been run again on the present schematics.
    ``make mismatch`` of be0f80c (doc/results/mismatch.txt) ran stage_gain's
    ten mismatch samples at tt and ss_hot, took the standard deviation of
    each stage's gain, output offset and signed threshold in each speed, and
@@ -733,9 +710,9 @@ Input-referred noise above the row
    379 uS, M2 606 uS, fixed and common-mode sources 271 and 310 uS, reference
    sinks 2 x 152 uS and a hold switch of 2.2 kohm (gm1 R_sw = 0.83). With
    gamma = 0.9 that is 657 uS of the stage's own terms and 1,342 uS injected.
-   Three attempts were made on the corrected estimate, each a frontend_noise
-   and a stage_settle run at ss_hot on its own netlist (gm from an operating
-   point at I_B):
+   Three attempts were kept on the corrected estimate and a fourth was tried,
+   each a frontend_noise and a stage_settle run at ss_hot on its own netlist
+   (gm from an operating point at I_B):
 
    .. list-table::
       :header-rows: 1
@@ -763,15 +740,17 @@ Input-referred noise above the row
         - 11.05 ns
         - M1 0.151, switch 0.094, M2's resistor 0.090 and M2 0.083 into
           stage 1's own hold gate
-      * - 3: attempt 1 with the cascode repairs below, 0.19 pF of MIM, and the
-          estimated wire loads
-        - 0.271 / 0.394 / 0.515
-        - 0.24 / 0.38
-        - 13.53 ns without the wire loads
-        - M1 0.174, switch 0.070; M2 0.145 and 0.113
+      * - 3: attempt 1 with the cascode repairs, the new comparator, the
+          hold switch at 4 um (0.61 kohm, 0.23/gm1), 0.19 pF of MIM and the
+          estimated wire loads (CI run of 8f766d6)
+        - 0.269 / 0.388 / 0.509
+        - 0.25 / 0.38
+        - 13.93 ns
+        - M1 0.174, switch 0.070; M2 0.145 and 0.113 (single run of the
+          6 um switch; the CI run keeps its breakdown in post.log)
       * - 4 (not kept): attempt 3 with I_B 1.125 times and the V/I's Gm with
           it
-        - 0.258 / 0.374 / 0.492
+        - 0.258 / 0.374 / 0.492 (with the 6 um switch)
         - 
         - not run
         - V/I tail margin at ss_cold 2.7 mV, about 1 mW more at tt
@@ -786,7 +765,7 @@ Input-referred noise above the row
    output capacitance.
 
    Least noise within the limits. At ss_hot the structure reaches about
-   0.47 LSB within 10 mW at tt, 15 ns at ss_hot and the headroom at 1.71 V:
+   0.46 LSB within 10 mW at tt, 15 ns at ss_hot and the headroom at 1.71 V:
    the hold switch is at 0.23/gm1, held back from 0.15/gm1 by the residue's
    linearity at ff_hot (a switch of zero resistance would take stage 1's own
    term from 435 to 346 uS, about 5% of the total);
@@ -799,43 +778,22 @@ Input-referred noise above the row
    have no voltage for degeneration (107 to 142 mV of margin on the PMOS side
    at 1.5 I_B); and M1 and M2 degenerated at the same diode voltage gain
    nothing (attempt 2). The track/hold (0.114) and the V/I (0.157) take
-   0.19 LSB of the total alone. 0.515 x 0.98 x 0.955 x 0.97 gives about
-   0.47 LSB, so the 0.4 LSB row is out of reach of this structure, and it
+   0.19 LSB of the total alone. 0.509 x 0.98 x 0.955 x 0.97 gives about
+   0.46 LSB, so the 0.4 LSB row is out of reach of this structure, and it
    stands in the pending list with its best figure.
 
 Model ENOB held below 7.0 bits by the sampled noise
-   In the CI run of a56d0eb, model_adc gives 6.910 bit at ff_hot, 6.920 at
-   ss_hot, 6.956 at tt and 7.022 at ss_cold in fast mode (15.008 MHz at
-   -0.5 dBFS, calibrated on its own 4096-level ramp), with no missing
-   codes. The codes are the radix converter's, from the words that the fit
-   downloads, third-order term included (before the term was in the
-   converter the row scored it in floating point: 6.912 to 7.022 bit in the
-   CI run of e93e90b). Its parameters carry the sampled noise of the
-   track/hold, the V/I with stage 1 and stages 2 to 14 from the same kind
-   of .noise runs as frontend_noise, 0.436 to 0.490 LSB rms over the
-   corners (0.466 at tt, and 0.490 at ss_hot against frontend_noise's
-   0.491). With these three noise entries set to zero, the tt parameters of
-   that run give 7.878 bit through the converter's arithmetic (the model
-   run alone), so the model's static and dynamic errors (gain, step,
-   threshold, third-order terms, aperture, memory) and the converter's
-   word lengths cost about 0.1 bit and the rest is noise. A sine at -0.5
-   dBFS with 8-bit rounding noise of 0.289 LSB reaches 7.0 bits only while
-   the other error stays under about 0.46 LSB rms (0.4 LSB of noise would
-   give about 7.1 bits), so the ENOB row follows the input_noise row and
-   its three recorded attempts ("Input-referred noise above the row").
-
-   The levers that need no new switch are small. The power row leaves I_B
-   about 12% at tt (8.87 mW of 10), which takes at most about 5% off the
-   stage terms, since gm grows at least with the square root of the
-   current and the signal with the current. That alone would give at most
-   about 6.96 bit at ff_hot. A 10% larger hold capacitance on top would give about 7.0 bit
-   with no margin, and costs settling, which has 1.5 ns of its 15 ns left
-   at ss_hot. Both are estimates from the figures above, not runs.
-
-   The model's ENOB does not move with frequency from 0.1 to 16 MHz
-   (``make sweeps``, doc/results), which agrees with a noise floor. In low
-   power the noise is 0.846 to 0.955 LSB and the ENOB 6.12 to 6.28 bit,
-   against the stretch row's 7.3.
+   In the CI run of 8f766d6, model_adc gives 6.874 bit at ss_hot, 6.889 at
+   ff_hot, 6.927 at tt and 6.977 at ss_cold in fast mode (15.008 MHz at
+   -0.5 dBFS, calibrated on its own 4096-level ramp, codes through the radix
+   converter's words, third-order term included), with no missing codes. Its
+   parameters carry the sampled noise of the same frontend_noise deck, now
+   with stage 1's hold gates held, so the corrected noise lowered the figure
+   (6.956 bit at tt in the CI run of a56d0eb, with the gates floating). A
+   sine at -0.5 dBFS with 8-bit rounding noise reaches 7.0 bits only while
+   the other error stays under about 0.46 LSB rms, which the noise analysis
+   above puts just out of reach, so the ENOB row follows the input_noise row.
+   In low power the ENOB is 6.07 to 6.20 bit, against the stretch row's 7.3.
 
 Changes to the architecture's numbers
 -------------------------------------

@@ -380,7 +380,7 @@ the cascodes, the wiring between cells and the bias lines (findings 14, 18 to
      - serious
      - Three attempts on the corrected estimate with the law's prediction
        beside each, and the least noise the structure reaches within the
-       power, settling and headroom limits (about 0.47 LSB); the row stays
+       power, settling and headroom limits (about 0.46 LSB); the row stays
        pending with its best figure.
      - frontend_noise's breakdown at ss_hot for each attempt (design notes,
        "Input-referred noise above the row").

@@ -24,28 +24,33 @@ The datasheet (`doc/datasheet.rst`) gives every row with its worst-corner
 figure, margin, source and run, both speeds, pins, bit timing, latency,
 power by block, the model under stage mismatch, layout areas and the main
 curves. Its figures come from one `.ci/run` on a fresh clone of commit
-a56d0eb. The main rows:
+8f766d6, in which the stage and comparator are simulated from their
+schematics, redesigned for noise since they were drawn. The main rows:
 
 | Row | Limit | Worst figure (corner) | From | Run |
 |---|---|---|---|---|
-| function | at least 7.0 bit, every corner | 7.684 bit (ff_hot) | transistors | CI of a56d0eb, slice_sine |
-| enob | at least 7.0 bit, every corner | 6.910 bit (ff_hot), unmet (pending) | model, through the converter's arithmetic | CI of a56d0eb, model_adc |
-| missing_codes | none | 0 at every corner | model, through the converter's arithmetic | CI of a56d0eb, model_adc |
-| model_agreement | at most 1.0 LSB rms at tt | 0.251 LSB | model against transistors | CI of a56d0eb, slice_sine |
-| input_noise | at most 0.4 LSB at ss_hot | 0.491 LSB, unmet (pending) | .noise estimate | CI of a56d0eb, frontend_noise |
-| settling_fast | at most 15 ns | 13.51 ns (ss_hot) | extracted | CI of a56d0eb, stage_settle |
-| power_fast, power_lowpower | at most 10 mW and 3 mW at tt | 8.869 mW and 2.482 mW | transistors | CI of a56d0eb, slice_sine and slice_lowpower |
-| comparator_threshold (project row) | within 12.5% of the range | 39.2% in one mismatch sample of ten, unmet (pending) | extracted | CI of a56d0eb, stage_gain |
-| converter_rtl, converter_rtl_lowpower (project rows) | no code of the RTL differs from the converter's arithmetic | 0 at every corner | logic on the model's bits | CI of a56d0eb, model_adc |
-| bit_launch_window (project row) | no bit change outside the constrained 0.8 to 6.0 ns | 0 at every corner (1.41 to 4.48 ns) | transistors | CI of a56d0eb, slice_sine |
-| logic rows | no failure, no unknown output, depth kept, no violation, no negative slack | all met, least slack 0.165 ns (hold, fast corner) | logic, stock flow | CI of a56d0eb, radix_bench, radix_reset, radix_flow |
+| function | at least 7.0 bit, every corner | 7.816 bit (ff_hot) | transistors | CI of 8f766d6, slice_sine |
+| enob | at least 7.0 bit, every corner | 6.874 bit (ss_hot), unmet (pending) | model, through the converter's arithmetic | CI of 8f766d6, model_adc |
+| missing_codes | none | 0 at every corner | model, through the converter's arithmetic | CI of 8f766d6, model_adc |
+| model_agreement | at most 1.0 LSB rms at tt | 0.124 LSB | model against transistors | CI of 8f766d6, slice_sine |
+| input_noise | at most 0.4 LSB at ss_hot | 0.509 LSB, unmet (pending) | .noise estimate, schematics | CI of 8f766d6, frontend_noise |
+| settling_fast | at most 15 ns | 13.93 ns (ss_hot) | schematic | CI of 8f766d6, stage_settle |
+| power_fast, power_lowpower | at most 10 mW and 3 mW at tt | 8.281 mW and 2.299 mW | transistors | CI of 8f766d6, slice_sine and slice_lowpower |
+| comparator_threshold (project row) | within 12.5% of the range | 9.24% (ss_cold, sample 2) | schematic, estimated wire loads | CI of 8f766d6, stage_gain |
+| cascode and output-node margins (project rows) | at least 0 mV, settled and in transients | 9.5 mV (reference cascodes, ss_hot) | schematic | CI of 8f766d6, stage_settle |
+| converter_rtl, converter_rtl_lowpower (project rows) | no code of the RTL differs from the converter's arithmetic | 0 at every corner | logic on the model's bits | CI of 8f766d6, model_adc |
+| bit_launch_window (project row) | no bit change outside the constrained 0.8 to 6.0 ns | 0 at every corner (1.09 to 4.41 ns) | transistors | CI of 8f766d6, slice_sine |
+| logic rows | no failure, no unknown output, depth kept, no violation, no negative slack | all met, least slack 0.165 ns (hold, fast corner) | logic, stock flow | CI of 8f766d6, radix_bench, radix_reset, radix_flow |
 
-The model's ENOB is held below 7.0 bits by the same sampled noise that the
-input_noise row measures. Without it the model gives 7.878 bit at tt
-through the converter's arithmetic (design notes, "Model ENOB held below 7.0
-bits by the sampled noise"). Under stage mismatch drawn from stage_gain's
-samples, fast mode keeps every code in 20 draws at tt and ss_hot (`make
-mismatch` of be0f80c, in the datasheet).
+The noise estimate now holds stage 1's hold gates at their tracked voltage
+while stage 2 samples it, which raised the landed design's figure from 0.491
+to 0.612 LSB. The stage was redesigned for noise (wider hold switch, hold
+capacitors, repaired cascodes, a lighter comparator), which brought it to
+0.509 LSB. The design notes ("Input-referred noise above the row") record
+four attempts and show about 0.46 LSB as the least this structure reaches
+within the power, settling and headroom limits, so input_noise stays
+pending, and the model's ENOB, which carries the same noise, stays under
+7.0 bits.
 
 ![Whole slice at tt, with the model's codes](doc/img/slice_sine_tt.png)
 ![Calibrated model against frequency and amplitude](doc/img/model_enob.png)
@@ -80,12 +85,16 @@ locked corners (outside CI; results in the design notes).
 Tools the project needs:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and
-  only `SIGNOFF PASS` is signed off. Today `signoff/slice.toml` ends
-  `SIGNOFF OPEN` (every failing item is in `signoff/pending`) and
-  `signoff/stage.toml` ends `SIGNOFF PASS`.
+  only `SIGNOFF PASS` is signed off. Today both `signoff/slice.toml` and
+  `signoff/stage.toml` end `SIGNOFF OPEN`: every failing item is in
+  `signoff/pending`. The stage and comparator were redesigned on their
+  schematics, which the slice simulates, and their drawn cells are to be
+  drawn again, so the stage configuration's LVS, extraction and row stand
+  open.
 - ngspice 45 and the SKY130A kit under `$PDK_ROOT`.
-- Magic, netgen and KLayout, for the drawn stage and comparator (`make layout
-  extracted` builds their GDS and merged extracted netlists under `build/`).
+- Magic, netgen and KLayout, for the drawn stage and comparator (`make layout`
+  builds their GDS under `build/`; `make extracted`, which merges Magic's
+  netlists, fails until the cells are drawn again).
 - Verilator 5 and Icarus Verilog, for the real-number model and the radix
   converter's benches; Yosys and OpenROAD with the stock flow under
   `$FLOW_HOME`, for `make flow`.
@@ -110,36 +119,32 @@ Tools the project needs:
 
 ## CI time
 
-One `.ci/run` on a fresh clone of commit a56d0eb, with an empty HOME, alone
-on the 8-core development machine, took 28 minutes (177 CPU minutes): 41 s of
-tests, the build of the drawn cells, `signoff/slice.toml` (1356 s for its
-rows and 212 s for its three planted faults) and `signoff/stage.toml` (54 s
-for its row, 3 s for its planted fault). They ended `SIGNOFF OPEN` and
-`SIGNOFF PASS`. A second run, of commit 9dc7ca4 (one reader for the sweep,
-draw and spread tables), took 29 minutes, gave the same figures and ended
-the same way. The radix converter's flow now takes 701 s, against 383 s
-before the converter applied its third-order term, and runs beside the
-whole-slice benches. The machine's speed varies from run to run: the same
-whole-slice deck took 1236 s at its longest in the run of d8e3b06 and 779 s
-here. Wall time of each bench run, several runs sharing the cores at once,
-with the MOSFETs of its largest deck (none for the logic benches):
+One `.ci/run` on a fresh clone of commit 8f766d6, with an empty HOME, alone
+on the 8-core development machine, took 27 minutes: 59 s of tests, the build
+of the drawn cells' GDS, `signoff/slice.toml` (1350 s for its rows and 214 s
+for its three planted faults) and `signoff/stage.toml` (a few seconds, since
+its extracted netlists are not built until the cells are drawn again). They
+ended `SIGNOFF OPEN` and `SIGNOFF OPEN`. slice_sine now runs its four
+ngspice runs one after another, on the one core that signoff hands it, and
+the radix converter's flow runs beside it. Wall time of each bench run,
+several runs sharing the cores at once, with the MOSFETs of its largest deck
+(none for the logic benches):
 
 | bench | runs | longest (s) | all runs (s) | MOSFETs |
 |---|---|---|---|---|
-| stage_gain | 40 | 75 | 2618 | 267 |
-| stage_residue | 4 | 52 | 194 | 267 |
-| stage_settle | 4 | 57 | 213 | 267 |
-| frontend_ac | 4 | 2 | 8 | 156 |
-| frontend_noise | 1 | 3 | 3 | 166 |
-| slice_sine | 4 | 779 | 3009 | 992 |
-| slice_lowpower | 4 | 457 | 1298 | 992 |
-| model_adc | 4 | 267 | 910 | 267 |
+| stage_gain | 40 | 77 | 2709 | 300 |
+| stage_residue | 4 | 56 | 197 | 300 |
+| stage_settle | 4 | 57 | 212 | 300 |
+| frontend_ac | 4 | 2 | 7 | 179 |
+| frontend_noise | 1 | 4 | 4 | 189 |
+| slice_sine | 4 | 853 | 3292 | 1135 |
+| slice_lowpower | 4 | 418 | 1543 | 1135 |
+| model_adc | 4 | 180 | 627 | 300 |
 | radix_bench | 1 | 2 | 2 | - |
 | radix_reset | 1 | 1 | 1 | - |
-| radix_flow | 1 | 701 | 701 | - |
-| stage_settle (stage.toml) | 4 | 51 | 185 | 267 |
+| radix_flow | 1 | 772 | 772 | - |
 
-The whole-slice run in slice_sine accepts 15,933 to 16,373 timepoints over
-41 clock periods at the four corners, and the low-power one 7,703 to 7,844
-over 18 periods (`timepoints`). CI prints this table from the run folders with
+The whole-slice run in slice_sine accepts 16,556 to 16,997 timepoints over
+41 clock periods at the four corners (`timepoints`), and that run took 618 to
+672 s of its bench's time. CI prints this table from the run folders with
 `tools/bench_times.py`.
