@@ -58,6 +58,14 @@ def test_front_end_decks_carry_the_top_level_loads():
     assert (ac["holdp"], ac["holdn"]) == (top["holdp"], top["holdn"])
     assert (ac["vi_outp"], ac["vi_outn"]) == (top["r1p_w"], top["r1n_w"])
 
+    noise = wire_loads((ROOT / "benches/frontend_noise.sp").read_text())
+    assert (noise["holdp"], noise["holdn"]) == (top["holdp"], top["holdn"])
+    assert (noise["vi_outp"], noise["vi_outn"]) == (top["r1p_w"], top["r1n_w"])
+    assert (noise["load_outp"], noise["load_outn"]) == (top["r1p_w"], top["r1n_w"])
+    assert (noise["s1_outp"], noise["s1_outn"]) == (top["r2p_w"], top["r2n_w"])
+    assert (noise["sense1p"], noise["sense1n"], noise["sense2p"], noise["sense2n"]) == (
+        top["sense1p"], top["sense1n"], top["sense2p"], top["sense2n"])
+
     sys.path.insert(0, str(ROOT / "benches"))
     import slice_sine
     front_end = wire_loads(slice_sine.FRONT_END)
