@@ -20,21 +20,21 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # the whole slice at one corner: its ENOB, power and the other slice figures
-slice: deps netlist
+slice: deps netlist extracted
 	$(SIGNOFF) sim signoff/slice.toml slice_sine --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=stage_gain
-sim: deps netlist
+sim: deps netlist extracted
 	$(SIGNOFF) sim signoff/slice.toml $(BENCH) --corner $(CORNER)
 
-signoff: deps netlist
+signoff: deps netlist extracted
 	$(SIGNOFF) run signoff/slice.toml
 	$(SIGNOFF) run signoff/stage.toml
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 CROSSED = ss_highv_cold,ss_highv_hot,ff_lowv_cold,ff_lowv_hot,ss_passives_low_cold,ss_passives_low_hot,ff_passives_high_cold,ff_passives_high_hot,tt_cold,tt_hot,sf_lowv_hot,fs_lowv_cold,sf_highv_cold,fs_highv_hot
 CROSSED_FLAGS ?=
-crossed: deps netlist
+crossed: deps netlist extracted
 	$(SIGNOFF) sim benches/crossed_corners.toml frontend_ac stage_gain stage_settle --corner $(CROSSED) --samples 0 -j 3 $(CROSSED_FLAGS) --out build/crossed
 
 # REAL-NUMBER MODEL AND RADIX CONVERTER
@@ -54,7 +54,7 @@ flow:
 # ENOB of the model against input frequency and amplitude, both speeds, at tt and the worst
 # corner; each run's figures, failures too, are kept in doc/results/sweeps.txt
 SWEEP_CORNERS ?= tt,ff_hot
-sweeps: deps netlist
+sweeps: deps netlist extracted
 	mkdir -p doc/results build
 	$(SIGNOFF) sim benches/model_sweeps.toml model_sweep --corner $(SWEEP_CORNERS) -j 2 --out build/sweeps \
 		> build/sweeps.log 2>&1; status=$$?; \
@@ -69,7 +69,7 @@ sweeps: deps netlist
 # threshold row is still open, so the spread reader is what refuses a sample that did not run.
 MISMATCH_CORNERS ?= tt,ss_hot
 MISMATCH = build/mismatch_work
-mismatch: deps netlist
+mismatch: deps netlist extracted
 	mkdir -p doc/results $(MISMATCH)
 	rm -rf $(MISMATCH)/model_mismatch $(MISMATCH)/spread_*.csv
 	( $(SIGNOFF) sim signoff/slice.toml stage_gain --corner $(MISMATCH_CORNERS) --samples 10 -j 3 \
@@ -101,6 +101,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# the comparator takes the stage's height and right-edge pins from stage_edge.tcl
+build/layout/comparator.gds: build/layout/stage.gds
+
 # Magic's netlists, merged to one instance for each set of parallel units
 extracted: layout
 	$(SIGNOFF) extract -D extracted= signoff/stage.toml $(DRAWN)
@@ -114,6 +117,28 @@ layout_images: layout
 	for cell in $(DRAWN); do \
 		klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/img/$${cell}_layout.png || exit 1; \
 	done
+
+# centring of the stage's common-centroid array of M1 and M2, in Magic's flat extraction
+ARRAY_UNITS = --model sky130_fd_pr__nfet_01v8_lvt --w 2 --l 1
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: array_check tile_check column
+
+array_check: build/layout/stage.gds
+	mkdir -p build/array
+	rm -f build/array/stage.ext
+	GDS=build/layout/stage.gds OUT=build/array/stage magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		tools/extract_flat.tcl < /dev/null > build/array/extract.log 2>&1
+	@test -s build/array/stage.ext || { tail -20 build/array/extract.log; exit 1; }
+	$(PYTHON) tools/array_check.py build/array/stage.ext $(ARRAY_UNITS)
+
+# abutment of the stage and comparator tile, and the column of fourteen tiles
+tile_check: layout
+	$(KLAYOUT_PYTHON) tools/tile_check.py build/layout/stage.gds build/layout/comparator.gds
+
+column: layout
+	$(KLAYOUT_PYTHON) tools/column.py build/layout/stage.gds build/layout/comparator.gds \
+		build/layout/column.gds doc/img/column_layout.png
 
 clean:
 	rm -rf build

@@ -62,13 +62,6 @@ Cw3 vi_outp 0 5.0f
 Cw4 vi_outn 0 5.0f
 Cw5 load_outp 0 5.0f
 Cw6 load_outn 0 5.0f
-* Stage 1 to stage 2 and the sense nets, as in the top level
-Cw7 s1_outp 0 7.5f
-Cw8 s1_outn 0 6.0f
-Cw9 sense1p 0 10.5f
-Cw10 sense1n 0 7.0f
-Cw11 sense2p 0 10.5f
-Cw12 sense2n 0 7.0f
 
 .control
 * Each analysis leaves its integrated noise, device by device, in a file of its own

@@ -88,16 +88,6 @@ Cw11 holdn 0 4.0f
 * V/I to stage 1, 50 um estimated
 Cw12 vip 0 5.0f
 Cw13 vin 0 5.0f
-* Residue nets, estimated
-Cw14 s2p 0 7.5f
-Cw15 s2n 0 6.0f
-Cw16 s3p 0 7.5f
-Cw17 s3n 0 6.0f
-* Sense nets, 105 and 70 um drawn
-Cw18 sense1p 0 10.5f
-Cw19 sense1n 0 7.0f
-Cw20 sense2p 0 10.5f
-Cw21 sense2n 0 7.0f
 """
 
 

@@ -41,17 +41,3 @@ Cw5 vpb 0 100f
 Cw6 vpc 0 100f
 Cw7 vnb 0 100f
 Cw8 vnc 0 100f
-* Residue nets, estimated
-Cw9 drive_outp 0 7.5f
-Cw10 drive_outn 0 6.0f
-Cw11 dut_outp 0 7.5f
-Cw12 dut_outn 0 6.0f
-Cw13 load_outp 0 7.5f
-Cw14 load_outn 0 6.0f
-* Sense nets, 105 and 70 um drawn
-Cw15 drive_sensep 0 10.5f
-Cw16 drive_sensen 0 7.0f
-Cw17 dut_sensep 0 10.5f
-Cw18 dut_sensen 0 7.0f
-Cw19 load_sensep 0 10.5f
-Cw20 load_sensen 0 7.0f

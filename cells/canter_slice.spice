@@ -108,60 +108,4 @@ Cw_holdn holdn vss 4.0f
 * V/I to stage 1, 50 um estimated
 Cw_r1p r1p_w vss 5.0f
 Cw_r1n r1n_w vss 5.0f
-* Residue nets, estimated
-Cw_r2p r2p_w vss 7.5f
-Cw_r2n r2n_w vss 6.0f
-Cw_r3p r3p_w vss 7.5f
-Cw_r3n r3n_w vss 6.0f
-Cw_r4p r4p_w vss 7.5f
-Cw_r4n r4n_w vss 6.0f
-Cw_r5p r5p_w vss 7.5f
-Cw_r5n r5n_w vss 6.0f
-Cw_r6p r6p_w vss 7.5f
-Cw_r6n r6n_w vss 6.0f
-Cw_r7p r7p_w vss 7.5f
-Cw_r7n r7n_w vss 6.0f
-Cw_r8p r8p_w vss 7.5f
-Cw_r8n r8n_w vss 6.0f
-Cw_r9p r9p_w vss 7.5f
-Cw_r9n r9n_w vss 6.0f
-Cw_r10p r10p_w vss 7.5f
-Cw_r10n r10n_w vss 6.0f
-Cw_r11p r11p_w vss 7.5f
-Cw_r11n r11n_w vss 6.0f
-Cw_r12p r12p_w vss 7.5f
-Cw_r12n r12n_w vss 6.0f
-Cw_r13p r13p_w vss 7.5f
-Cw_r13n r13n_w vss 6.0f
-Cw_r14p r14p_w vss 7.5f
-Cw_r14n r14n_w vss 6.0f
-* Sense nets, 105 and 70 um drawn
-Cw_sense1p sense1p vss 10.5f
-Cw_sense1n sense1n vss 7.0f
-Cw_sense2p sense2p vss 10.5f
-Cw_sense2n sense2n vss 7.0f
-Cw_sense3p sense3p vss 10.5f
-Cw_sense3n sense3n vss 7.0f
-Cw_sense4p sense4p vss 10.5f
-Cw_sense4n sense4n vss 7.0f
-Cw_sense5p sense5p vss 10.5f
-Cw_sense5n sense5n vss 7.0f
-Cw_sense6p sense6p vss 10.5f
-Cw_sense6n sense6n vss 7.0f
-Cw_sense7p sense7p vss 10.5f
-Cw_sense7n sense7n vss 7.0f
-Cw_sense8p sense8p vss 10.5f
-Cw_sense8n sense8n vss 7.0f
-Cw_sense9p sense9p vss 10.5f
-Cw_sense9n sense9n vss 7.0f
-Cw_sense10p sense10p vss 10.5f
-Cw_sense10n sense10n vss 7.0f
-Cw_sense11p sense11p vss 10.5f
-Cw_sense11n sense11n vss 7.0f
-Cw_sense12p sense12p vss 10.5f
-Cw_sense12n sense12n vss 7.0f
-Cw_sense13p sense13p vss 10.5f
-Cw_sense13n sense13n vss 7.0f
-Cw_sense14p sense14p vss 10.5f
-Cw_sense14n sense14n vss 7.0f
 .ends canter_slice

@@ -28,8 +28,8 @@ XNf2 fire latchb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * The sampled gates follow the tail down when it fires and would starve the pair, so fire
 * lifts them back by part of that step. More lift decides faster but leaves the pair less
 * gain over the latch pair's offset, and the capacitance loads the sense nodes.
-XCbp fire gatep vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=2  $ 1.6 fF, decisions 0.6 to 0.9 ns after latch at ss_hot
-XCbn fire gaten vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=2
+XCbp fire gatep fire vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ MOS capacitor, since the vpp one has no layout in the kit; 0.5 um2 lifts the gates 135 mV at ss_hot and 154 mV at tt in fast mode
+XCbn fire gaten fire vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STRONGARM LATCH
 XMt tail fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fires the latch, wide for a fast decision, two units to share the drain on the axis

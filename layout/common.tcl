@@ -6,7 +6,7 @@ set track_pitch 1100
 set track_width 140
 set column_pitch 1000
 set column_width 400
-set column_offset 1500  ;# last guard ring to the first column
+set stub_space 410      ;# least distance between m1 stubs of two nets, a via's 360 nm pad beside a stub
 
 proc um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
@@ -105,71 +105,54 @@ proc ring_cell {name kind width height} {
         [dict merge $sky130::ruleset $types {full_metal 1}]
 }
 
-# The units of a placed row and its guard ring cell, in the cell being edited.
-proc place_row {top row} {
-    foreach instance [dict get $row instances] {
-        lassign $instance cell origin
-        box values [um $origin] [um [dict get $row row_y]] [um $origin] [um [dict get $row row_y]]
-        getcell $cell child 0 0
-    }
-    lassign [dict get $row ring] x1 y1 x2 y2
-    set centre_x [expr {($x1 + $x2) / 2}]
-    set centre_y [expr {($y1 + $y2) / 2}]
-    box values [um $centre_x] [um $centre_y] [um $centre_x] [um $centre_y]
-    getcell "${top}_ring[dict get $row index]" child 0 0
-}
-
-# True when a column at x, reaching from low to high, keeps a pitch clear of every column in
-# spans, a list of {x low high}.
-proc column_clear {x low high spans} {
-    global column_pitch
-    foreach other $spans {
-        lassign $other other_x other_low other_high
-        if {abs($x - $other_x) < $column_pitch && $low < $other_high && $other_low < $high} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# One guard ring cell a placed row, sized to the row's ring.
-proc ring_cells {top placed} {
-    foreach row $placed {
-        lassign [dict get $row ring] x1 y1 x2 y2
-        ring_cell "${top}_ring[dict get $row index]" [dict get $row kind] \
-            [expr {$x2 - $x1}] [expr {$y2 - $y1}]
-    }
-}
-
-# ROWS
-# A row is {name kind units ?mirrored?}: kind n rows sit on a p-tap ring tied to vss, kind p
-# rows in an n-well with an n-tap ring tied to vdd. A unit is {device w l gate drain source
-# ?gate_side?}, and a unit whose gate_side is bottom takes its gate down and its drain and
-# source up.
-# In a mirrored row every other unit is turned round, so that neighbours face each other
-# drain to drain and source to source, which keeps a cascode's drain off its source.
 proc body_net {kind} {
     if {$kind eq "n"} {return vss}
     return vdd
 }
 
-proc add_pin {channel net x offset} {
-    upvar $channel pins
-    lappend pins [list $net $x $offset]
-}
-
-# Nets in near_nets get the tracks nearest their row, in that order.
-proc track_nets {pins} {
-    global near_nets
-    set nets {}
-    foreach net $near_nets {
-        if {[lsearch -exact -index 0 $pins $net] >= 0} {lappend nets $net}
+# ROWS AND CHANNELS
+# A row is a dict: name, kind (n rows sit in a p-tap ring tied to vss, p rows in an n-well
+# with an n-tap ring tied to vdd), x (left end of its ring) and units, each unit being
+# {device w l gate drain source ?gate_side?}. A unit whose gate_side is bottom takes its gate
+# down and its drain and source up. Channel i lies below row i, and the last channel above the
+# last row; each channel is the list of its nets' tracks from the bottom up, written by hand.
+# Every pin goes straight to its net's track in the channel beside it, so a channel must hold
+# each net that its two rows bring to it. In a row marked mirrored every other unit is turned
+# round, so that neighbours face drain to drain and source to source, which halves the wiring
+# between a cascode's drain and its source.
+proc row_pins {row} {
+    global units unit_gap ring_margin
+    set x [expr {[dict get $row x] + $ring_margin}]
+    set pins {}
+    set instances {}
+    set low 0
+    set high 0
+    set turned 0
+    foreach unit [dict get $row units] {
+        lassign $unit device w l gate drain source gate_side
+        if {$gate_side eq ""} {set gate_side top}
+        if {[dict exists $row mirrored] && $source ne "-"} {
+            if {$turned} {lassign [list $source $drain] drain source}
+            set turned [expr {!$turned}]
+        }
+        set cell [unit_cell $device $w $l $gate_side]
+        set geometry $units($cell)
+        set origin [expr {$x - [dict get $geometry left]}]
+        lappend instances [list $cell $origin]
+        if {$gate_side eq "top"} {set sides {below above}} else {set sides {above below}}
+        set contact_y [dict get $geometry contact_y]
+        lappend pins [list $drain [expr {$origin + [dict get $geometry drain_x]}] $contact_y [lindex $sides 0]]
+        if {$source ne "-"} {
+            lappend pins [list $source [expr {$origin + [dict get $geometry source_x]}] $contact_y [lindex $sides 0]]
+        }
+        lappend pins [list $gate [expr {$origin + [dict get $geometry gate_x]}] \
+            [dict get $geometry gate_y] [lindex $sides 1]]
+        set low [expr {min($low, [dict get $geometry bottom])}]
+        set high [expr {max($high, [dict get $geometry top])}]
+        set x [expr {$origin + [dict get $geometry right] + $unit_gap}]
     }
-    foreach pin $pins {
-        set net [lindex $pin 0]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-    }
-    return $nets
+    set right [expr {$x - $unit_gap + $ring_margin}]
+    return [dict create pins $pins instances $instances low $low high $high right $right]
 }
 
 proc channel_height {count} {
@@ -177,226 +160,217 @@ proc channel_height {count} {
     return [expr {2 * $channel_margin + max(0, $count - 1) * $track_pitch}]
 }
 
-# Draws the rows bottom to top, each between a channel of drain and source tracks below it
-# and a channel of gate tracks above it. Every net has one straight m2 track in each channel
-# it needs, a net on more than one track gets one m3 column, and vss takes the last column
-# at the right.
-proc draw_rows {top rows} {
-    global units unit_gap ring_margin channel_margin track_pitch track_width
-    global column_pitch column_width column_offset tracks columns column_spans track_ends track_spans
-    global column_places
-    set track_ends {}
-    set track_spans {}
-
-    # UNIT CELLS
-    foreach row $rows {
-        foreach unit [lindex $row 2] {
-            lassign $unit device w l
-            unit_cell $device $w $l
-        }
-    }
-
-    # PLACEMENT
-    set y 0
-    set ring_right 0
+# Stacks the rows from y0 up and returns the track of every net in every channel
+# (track_y: channel index -> net -> y) and the placed rows.
+proc stack_rows {rows channels y0} {
+    global ring_margin channel_margin track_pitch placed track_y
+    if {[llength $channels] != [llength $rows] + 1} {error "[llength $rows] rows need [expr {[llength $rows] + 1}] channels"}
     set placed {}
-    set ring_index 0
-    foreach row $rows {
-        lassign $row name kind row_units mirrored
-        set x [expr {$ring_margin + 1000}]
-        set turn 0
-        set below {}
-        set above {}
-        set instances {}
-        set low 0
-        set high 0
-        foreach unit $row_units {
-            lassign $unit device w l gate drain source gate_side
-            if {$gate_side eq ""} {set gate_side top}
-            if {$mirrored ne "" && $source ne "-"} {
-                if {$turn} {lassign [list $source $drain] drain source}
-                set turn [expr {!$turn}]
-            }
-            set cell [unit_cell $device $w $l $gate_side]
-            set geometry $units($cell)
-            set origin [expr {$x - [dict get $geometry left]}]
-            lappend instances [list $cell $origin]
-            if {$gate_side eq "top"} {set sides {below above}} else {set sides {above below}}
-            set contact_y [dict get $geometry contact_y]
-            add_pin [lindex $sides 0] $drain [expr {$origin + [dict get $geometry drain_x]}] $contact_y
-            if {$source ne "-"} {
-                add_pin [lindex $sides 0] $source [expr {$origin + [dict get $geometry source_x]}] $contact_y
-            }
-            add_pin [lindex $sides 1] $gate [expr {$origin + [dict get $geometry gate_x]}] \
-                [dict get $geometry gate_y]
-            set low [expr {min($low, [dict get $geometry bottom])}]
-            set high [expr {max($high, [dict get $geometry top])}]
-            set x [expr {$origin + [dict get $geometry right] + $unit_gap}]
+    set track_y {}
+    set y $y0
+    for {set index 0} {$index <= [llength $rows]} {incr index} {
+        set nets [lindex $channels $index]
+        set tracks {}
+        set count 0
+        foreach net $nets {
+            if {[dict exists $tracks $net]} {error "channel $index holds $net twice"}
+            dict set tracks $net [expr {$y + $channel_margin + $count * $track_pitch}]
+            incr count
         }
-        set ring_x1 1000
-        set ring_x2 [expr {$x - $unit_gap + $ring_margin}]
-        lappend below [list [body_net $kind] $ring_x1 [expr {$low - $ring_margin}]]
-
-        set below_nets [track_nets $below]
-        set row_y [expr {$y + [channel_height [llength $below_nets]] - $low + $ring_margin}]
-        set ring_y1 [expr {$row_y + $low - $ring_margin}]
-        set ring_y2 [expr {$row_y + $high + $ring_margin}]
-        set above_nets [track_nets $above]
-        set y [expr {$ring_y2 + [channel_height [llength $above_nets]]}]
-
-        # track y for each net: nearest the row first
-        set below_y {}
-        set index 0
-        foreach net $below_nets {
-            dict set below_y $net [expr {$ring_y1 - $channel_margin - $index * $track_pitch}]
-            incr index
-        }
-        set above_y {}
-        set index 0
-        foreach net $above_nets {
-            dict set above_y $net [expr {$ring_y2 + $channel_margin + $index * $track_pitch}]
-            incr index
-        }
-        set ring_right [expr {max($ring_right, $ring_x2)}]
-        lappend placed [dict create name $name kind $kind instances $instances row_y $row_y \
-            ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] below $below above $above \
-            below_y $below_y above_y $above_y index $ring_index]
-        incr ring_index
+        dict set track_y $index $tracks
+        set y [expr {$y + [channel_height [llength $nets]]}]
+        if {$index == [llength $rows]} break
+        set row [lindex $rows $index]
+        set geometry [row_pins $row]
+        set ring_y1 $y
+        set row_y [expr {$ring_y1 + $ring_margin - [dict get $geometry low]}]
+        set ring_y2 [expr {$row_y + [dict get $geometry high] + $ring_margin}]
+        set tie_y [expr {[lsearch -exact [lindex $channels $index] [body_net [dict get $row kind]]] >= 0 ? $ring_y1 : $ring_y2}]
+        lappend placed [dict merge $row $geometry [dict create index $index row_y $row_y tie_y $tie_y \
+            ring [list [dict get $row x] $ring_y1 [dict get $geometry right] $ring_y2]]]
+        set y $ring_y2
     }
+    return $y
+}
 
-    # GUARD RING CELLS
-    ring_cells $top $placed
+proc track_of {channel net} {
+    global track_y
+    if {![dict exists $track_y $channel $net]} {error "channel $channel has no track for $net"}
+    return [dict get $track_y $channel $net]
+}
 
-    # COLUMNS
-    set tracks {}
+# Every pin of every row as an m1 stub {net x y1 y2 channel}, the ring ties included: each
+# ring is tied at its left end to its body net's track below, or above if the channel below
+# has none.
+proc stubs {} {
+    global placed
+    set result {}
     foreach row $placed {
-        foreach side {below above} {
-            dict for {net track_y} [dict get $row ${side}_y] {dict lappend tracks $net $track_y}
+        set index [dict get $row index]
+        set row_y [dict get $row row_y]
+        foreach pin [dict get $row pins] {
+            lassign $pin net x offset side
+            set channel [expr {$side eq "below" ? $index : $index + 1}]
+            lappend result [list $net $x [expr {$row_y + $offset}] [track_of $channel $net] $channel]
+        }
+        lassign [dict get $row ring] x1 y1 x2 y2
+        set body [body_net [dict get $row kind]]
+        if {[dict get $row tie_y] == $y1} {
+            lappend result [list $body $x1 $y1 [track_of $index $body] $index]
+        } else {
+            lappend result [list $body $x1 $y2 [track_of [expr {$index + 1}] $body] [expr {$index + 1}]]
         }
     }
-    set spans {}
-    foreach row $placed {
-        foreach side {below above} {
-            foreach pin [dict get $row $side] {
-                lassign $pin net x
-                if {[dict exists $spans $net]} {
-                    lassign [dict get $spans $net] left right
-                    dict set spans $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-                } else {
-                    dict set spans $net [list $x $x]
-                }
+    return $result
+}
+
+proc track_of_channel {channel} {
+    global track_y
+    return [dict get $track_y $channel]
+}
+
+# Stubs of two nets that would touch are a mistake in the tables, never moved here.
+proc check_stubs {stubs} {
+    global stub_space
+    set meetings {}
+    foreach a $stubs {
+        lassign $a net_a x_a y1_a y2_a
+        foreach b $stubs {
+            lassign $b net_b x_b y1_b y2_b
+            if {$net_a >= $net_b || abs($x_a - $x_b) >= $stub_space} continue
+            if {min($y1_a, $y2_a) - 300 < max($y1_b, $y2_b) && min($y1_b, $y2_b) - 300 < max($y1_a, $y2_a)} {
+                lappend meetings "$net_a/$net_b at x $x_a y [expr {min($y1_a, $y2_a)}]"
             }
         }
     }
-    set column_nets {}
-    foreach net [dict keys $tracks] {
-        if {$net eq "vss"} {continue}
-        if {[llength [dict get $tracks $net]] > 1} {lappend column_nets $net}
-    }
-    set column_nets [lsort -command [list by_height $tracks] $column_nets]
+    if {$meetings ne {}} {error "stubs of two nets meet: [join $meetings {; }]"}
+}
 
-    # Each column stands near the middle of its net's pins, or at its place in column_places,
-    # moved sideways by whole pitches until it clears every column already placed beside it.
-    set layout_right [expr {$ring_right + $column_offset}]
-    set columns [dict create vss $layout_right]
-    set taken [list [list $layout_right -Inf Inf]]
-    foreach net $column_nets {
-        lassign [dict get $spans $net] left right
-        set ys [dict get $tracks $net]
-        set low [expr {[tcl::mathfunc::min {*}$ys] - 1000}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 1000}]
-        set middle [expr {(($left + $right) / 2 / 5) * 5}]
-        if {[info exists column_places] && [dict exists $column_places $net]} {
-            set middle [dict get $column_places $net]
+# COLUMNS
+# A column is {net x low high}: m3 from low to high at x, with a via onto each of its net's
+# tracks between them. Columns come from hand tables, and two nets' columns closer than a
+# pitch are refused.
+proc check_columns {columns} {
+    global column_pitch
+    foreach a $columns {
+        lassign $a net_a x_a low_a high_a
+        foreach b $columns {
+            lassign $b net_b x_b low_b high_b
+            if {$net_a eq $net_b || abs($x_a - $x_b) >= $column_pitch} continue
+            if {$low_a < $high_b + 300 && $low_b < $high_a + 300} {
+                error "columns of $net_a and $net_b meet at x $x_a"
+            }
         }
-        for {set step 0} {1} {incr step} {
-            set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $column_pitch}]
-            if {[column_clear $x $low $high $taken]} break
-        }
-        lappend taken [list $x $low $high]
-        dict set columns $net $x
     }
-    set column_spans $taken
+}
 
-    # DRAWING
+# The lowest and highest track of a net over every channel.
+proc net_span {net} {
+    global track_y
+    set ys {}
+    dict for {channel tracks} $track_y {
+        if {[dict exists $tracks $net]} {lappend ys [dict get $tracks $net]}
+    }
+    if {$ys eq {}} {error "$net has no track"}
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+# DRAWING
+# Places the rows' units and rings, then draws every stub, track and column. extend is a list
+# of {net channel x} that stretches a track to x (an edge, or a point to reach).
+proc draw_wiring {top columns extend} {
+    global placed track_y track_width column_width
+    set all_stubs [stubs]
+    check_stubs $all_stubs
+    check_columns $columns
+
+    foreach row $placed {
+        lassign [dict get $row ring] x1 y1 x2 y2
+        ring_cell "${top}_ring[dict get $row index]" [dict get $row kind] [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    }
     load $top
     foreach row $placed {
-        place_row $top $row
+        foreach instance [dict get $row instances] {
+            lassign $instance cell origin
+            box values [um $origin] [um [dict get $row row_y]] [um $origin] [um [dict get $row row_y]]
+            getcell $cell child 0 0
+        }
         lassign [dict get $row ring] x1 y1 x2 y2
-
-        # ring tie at the lower left corner
-        centred_box $x1 $y1 170 170
+        set centre_x [expr {($x1 + $x2) / 2}]
+        set centre_y [expr {($y1 + $y2) / 2}]
+        box values [um $centre_x] [um $centre_y] [um $centre_x] [um $centre_y]
+        getcell "${top}_ring[dict get $row index]" child 0 0
+        centred_box $x1 [dict get $row tie_y] 170 170
         sky130::mcon_draw vert
+    }
 
-        foreach side {below above} {
-            set track_y [dict get $row ${side}_y]
-            foreach pin [dict get $row $side] {
-                lassign $pin net x offset
-                set to_y [dict get $track_y $net]
-                set start [expr {[dict get $row row_y] + $offset}]
-                rect m1 [expr {$x - 85}] $start [expr {$x + 85}] $to_y
-                via1_at $x $to_y
-            }
-            dict for {net to_y} $track_y {
-                set xs {}
-                foreach pin [dict get $row $side] {
-                    if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}
-                }
-                # close pads of one net are bridged to avoid notches
-                set xs [lsort -integer $xs]
-                foreach near [lrange $xs 0 end-1] far [lrange $xs 1 end] {
-                    if {$far - $near < 700} {rect m1 $near [expr {$to_y - 130}] $far [expr {$to_y + 130}]}
-                }
-                set pads $xs
-                if {[dict exists $columns $net]} {
-                    via2_at [dict get $columns $net] $to_y
-                    set pads [lsort -integer [concat $xs [dict get $columns $net]]]
-                }
-                foreach near [lrange $pads 0 end-1] far [lrange $pads 1 end] {
-                    if {$far - $near < 700} {rect m2 $near [expr {$to_y - 190}] $far [expr {$to_y + 190}]}
-                }
-                set left [expr {[tcl::mathfunc::min {*}$pads] - 250}]
-                set right [expr {[tcl::mathfunc::max {*}$pads] + 250}]
-                rect m2 $left [expr {$to_y - $track_width / 2}] $right [expr {$to_y + $track_width / 2}]
-                dict set track_ends $net [list [expr {$left + 150}] $to_y]
-                dict set track_spans $net $to_y [list $left $right]
+    # the x of every point that each track must reach
+    set reach {}
+    set column_vias {}
+    set vias {}
+    foreach stub $all_stubs {
+        lassign $stub net x y1 y2 channel
+        rect m1 [expr {$x - 85}] $y1 [expr {$x + 85}] $y2
+        # a stub that lands beside another's via on the same track joins it in m1
+        set key "$channel $net"
+        set near {}
+        if {[dict exists $vias $key]} {
+            foreach other [dict get $vias $key] {
+                if {abs($other - $x) < 500} {set near $other}
             }
         }
-    }
-    dict for {net x} $columns {
-        set ys [dict get $tracks $net]
-        draw_column $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    }
-}
-
-proc by_height {tracks a b} {
-    set height_a [expr {[tcl::mathfunc::max {*}[dict get $tracks $a]] - [tcl::mathfunc::min {*}[dict get $tracks $a]]}]
-    set height_b [expr {[tcl::mathfunc::max {*}[dict get $tracks $b]] - [tcl::mathfunc::min {*}[dict get $tracks $b]]}]
-    return [expr {$height_b - $height_a}]
-}
-
-proc draw_column {net y1 y2} {
-    global columns column_width
-    set x [dict get $columns $net]
-    set half [expr {$column_width / 2}]
-    rect m3 [expr {$x - $half}] [expr {$y1 - 300}] [expr {$x + $half}] [expr {$y2 + 300}]
-}
-
-# PORTS AND OUTPUT
-proc label_ports {ports} {
-    global columns tracks track_ends
-    foreach net $ports {
-        if {[dict exists $columns $net]} {
-            set x [dict get $columns $net]
-            set y [tcl::mathfunc::max {*}[dict get $tracks $net]]
-            set layer metal3
-        } else {
-            lassign [dict get $track_ends $net] x y
-            set layer metal2
+        if {$near ne ""} {
+            rect m1 [expr {min($x, $near) - 85}] [expr {$y2 - 165}] [expr {max($x, $near) + 85}] [expr {$y2 + 165}]
+            continue
         }
-        centred_box $x $y 200 200
-        label $net c $layer
+        via1_at $x $y2
+        dict lappend vias $key $x
+        dict lappend reach $key $x
     }
+    foreach column $columns {
+        lassign $column net x low high
+        dict for {channel tracks} $track_y {
+            if {[dict exists $tracks $net]} {
+                set y [dict get $tracks $net]
+                if {$y >= $low && $y <= $high} {
+                    via2_at $x $y
+                    dict lappend reach "$channel $net" $x
+                    dict lappend column_vias "$channel $net" $x
+                }
+            }
+        }
+        set half [expr {$column_width / 2}]
+        rect m3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    }
+    foreach item $extend {
+        lassign $item net channel x
+        track_of $channel $net
+        dict lappend reach "$channel $net" $x
+    }
+
+    dict for {key xs} $reach {
+        lassign $key channel net
+        set y [track_of $channel $net]
+        set xs [lsort -integer $xs]
+        # close pads of one net are bridged to avoid notches
+        foreach near [lrange $xs 0 end-1] far [lrange $xs 1 end] {
+            if {$far - $near < 700 && $far > $near} {
+                set middle [expr {($near + $far) / 2}]
+                set half [expr {max(70, ($far - $near) / 2)}]
+                rect m2 [expr {$middle - $half}] [expr {$y - 190}] [expr {$middle + $half}] [expr {$y + 190}]
+            }
+        }
+        set left [lindex $xs 0]
+        set right [lindex $xs end]
+        rect m2 $left [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
+    }
+}
+
+# PINS AND OUTPUT
+# A pin is a point label on the cell's edge, on metal that reaches that edge.
+proc edge_label {net x y layer} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
 }
 
 proc write_layout {draft name path} {

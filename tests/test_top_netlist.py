@@ -33,23 +33,19 @@ def wire_loads(text):
 
 def test_top_level_carries_the_estimated_wire_loads():
     loads = wire_loads((ROOT / "cells/canter_slice.spice").read_text())
-    for k in range(1, 15):
-        assert loads[f"sense{k}p"] == pytest.approx(10.5e-15)
-        assert loads[f"sense{k}n"] == pytest.approx(7.0e-15)
-    for k in range(2, 15):
-        p, n = loads[f"r{k}p_w"], loads[f"r{k}n_w"]
-        assert 6e-15 <= min(p, n) and max(p, n) <= 8e-15
-        assert abs(p - n) == pytest.approx(1.5e-15)
     for net in ("holdp", "holdn", "r1p_w", "r1n_w"):
         assert 1e-15 < loads[net] < 20e-15
+    for net in ("track_odd", "track_even", "latch_odd", "latch_even", "vpb", "vpc", "vnb", "vnc"):
+        assert loads[net] == pytest.approx(100e-15)
 
 
-def test_stage_fixture_carries_the_same_loads():
-    loads = wire_loads((ROOT / "benches/stage_fixture.inc").read_text())
-    for stage in ("drive", "dut", "load"):
-        assert loads[f"{stage}_sensep"] == pytest.approx(10.5e-15)
-        assert loads[f"{stage}_sensen"] == pytest.approx(7.0e-15)
-        assert loads[f"{stage}_outp"] - loads[f"{stage}_outn"] == pytest.approx(1.5e-15)
+def test_abutting_nets_carry_no_estimated_load():
+    # The stages and comparators abut, so their extracted netlists hold all of that wiring.
+    top = wire_loads((ROOT / "cells/canter_slice.spice").read_text())
+    fixture = wire_loads((ROOT / "benches/stage_fixture.inc").read_text())
+    assert not [net for net in top if net.startswith("sense") or (net.startswith("r") and net[1:-3] not in ("", "1"))]
+    assert not [net for net in fixture if "sense" in net or net.endswith(("_outp", "_outn"))]
+    assert set(fixture) == {"track_odd", "track_even", "latch_odd", "latch_even", "vpb", "vpc", "vnb", "vnc"}
 
 
 def test_front_end_decks_carry_the_top_level_loads():
@@ -62,13 +58,10 @@ def test_front_end_decks_carry_the_top_level_loads():
     assert (noise["holdp"], noise["holdn"]) == (top["holdp"], top["holdn"])
     assert (noise["vi_outp"], noise["vi_outn"]) == (top["r1p_w"], top["r1n_w"])
     assert (noise["load_outp"], noise["load_outn"]) == (top["r1p_w"], top["r1n_w"])
-    assert (noise["s1_outp"], noise["s1_outn"]) == (top["r2p_w"], top["r2n_w"])
-    assert (noise["sense1p"], noise["sense1n"], noise["sense2p"], noise["sense2n"]) == (
-        top["sense1p"], top["sense1n"], top["sense2p"], top["sense2n"])
+    assert not [net for net in noise if net.startswith(("sense", "s1_out"))]
 
     sys.path.insert(0, str(ROOT / "benches"))
     import slice_sine
     front_end = wire_loads(slice_sine.FRONT_END)
     assert (front_end["holdp"], front_end["vip"], front_end["vin"]) == (top["holdp"], top["r1p_w"], top["r1n_w"])
-    assert (front_end["s2p"], front_end["s2n"]) == (top["r2p_w"], top["r2n_w"])
-    assert (front_end["sense1p"], front_end["sense2n"]) == (top["sense1p"], top["sense2n"])
+    assert not [net for net in front_end if net.startswith(("sense", "s2", "s3"))]

@@ -44,4 +44,5 @@ def render(gds_path, png_path, longest=1200):
     view.save_image(png_path, width, height)
 
 
-render(gds, png)  # noqa: F821, set by klayout's -rd
+if __name__ == "__main__":
+    render(gds, png)  # noqa: F821, set by klayout's -rd

@@ -8,10 +8,9 @@ BIAS_WIRE_FF = 100       # 1 mm at 0.1 fF/um
 BIT_WIRE_FF = 3
 SUPPLY_GROUPS = ["clock", "bias", "track_hold", "transconductor", "stages", "comparators"]
 
-# Estimated loads between cells until the slice is drawn. The sense wires take their drawn
-# lengths, and the rest take a floorplan of the track/hold above the V/I above the stage column.
-RESIDUE_FF = {"p": 7.5, "n": 6.0}          # 6 to 8 fF an input, 1.5 fF apart
-SENSE_UM = {"p": 105, "n": 70}
+# Estimated loads between cells until the slice is drawn, for a floorplan of the track/hold
+# above the V/I above the stage column. Stages and comparators abut in the column, so the
+# residue and sense nets have no wiring outside their cells' extracted netlists.
 HOLD_UM = 40                               # hold capacitors to the V/I gates
 VI_OUTPUT_UM = 50                          # V/I drains to stage 1's inputs
 
@@ -67,14 +66,6 @@ def lines():
     yield f"* V/I to stage 1, {VI_OUTPUT_UM} um estimated"
     for side in "pn":
         yield f"Cw_r1{side} r1{side}_w vss {wire_ff(VI_OUTPUT_UM)}f"
-    yield "* Residue nets, estimated"
-    for k in range(2, STAGES + 1):
-        for side in "pn":
-            yield f"Cw_r{k}{side} r{k}{side}_w vss {RESIDUE_FF[side]}f"
-    yield f"* Sense nets, {SENSE_UM['p']} and {SENSE_UM['n']} um drawn"
-    for k in range(1, STAGES + 1):
-        for side in "pn":
-            yield f"Cw_sense{k}{side} sense{k}{side} vss {wire_ff(SENSE_UM[side])}f"
     yield ".ends canter_slice"
 
 
