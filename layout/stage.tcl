@@ -177,8 +177,8 @@ foreach net {sensep sensen} other {sensen sensep} {
 # the other side's input track over most of the array, and a short line of its own input,
 # on the other input's level where that track leaves room, makes the two terms equal so that
 # the difference of the next sample cancels. The lengths were set on the extracted residue.
-set own_line_p 3000             ;# inp beside g2p, left of inn's first pin
-set own_line_n 5000             ;# inn beside g2n, right of inp's last pin
+set own_line_p 4500             ;# inp beside g2p, left of inn's first pin
+set own_line_n 6500             ;# inn beside g2n, right of inp's last pin
 proc pin_xs {net channel} {
     return [lmap stub [stubs] {if {[lindex $stub 0] eq $net && [lindex $stub 4] == $channel} {lindex $stub 1} else continue}]
 }
