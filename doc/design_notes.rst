@@ -466,6 +466,84 @@ Comparator threshold under the sense wiring in low power
    sample's number names another draw once devices are added to the
    netlists, because the kit draws each device's mismatch in order.
 
+Gate-lift capacitors with no layout in the kit
+   The comparator's gate-lift capacitors were vpp capacitors of 1.8 x 1.8 um,
+   for which the kit holds a SPICE model only: Magic has neither a generator
+   nor a cell for them, and extracts no device from such metal, so the drawn
+   comparator could not match its schematic. Each is now an nfet_01v8 used as
+   a capacitor, gate on the sampled gate and drain and source on fire. Its
+   channel lasts only while fire is below the sampled gate by a threshold,
+   so it lifts less at ss_hot, where the sense level is lower and the
+   threshold higher. On a deck of the comparator alone (fast mode): w 0.8 um
+   lifted 126 mV at tt as the vpp capacitor did, but 109 mV at ss_hot against
+   147 mV, and decided 2.16 ns after latch against 1.55 ns, which took the
+   extracted stage's settling to 15.58 ns at ss_hot. w 1 um lifts 154 mV at
+   tt and 135 mV at ss_hot and decides in 1.07 and 1.82 ns. An LVT device
+   lifted less; a native 3.3 V device (w 1.4 um) would hold 155 and 148 mV
+   across the two corners but needs thick-oxide spacing in the input row.
+
+Drawn stage slower than its schematic
+   The first redrawn stage settled in 15.75 ns at ss_hot against 13.73 ns on
+   its schematic, with the comparator on its schematic (stage_settle). The
+   wiring put 32 fF on inp and 54 fF on outp. The residue columns were set
+   2.4 um apart instead of 1 um (inp to inn 6.3 to 1.9 fF), the cascode row's
+   tracks were ordered nearest the row, so that its stubs are short, and the
+   cascode and output-cascode rows were mirrored drain to drain (outp 56 to
+   36 fF). That gave 15.34 ns: the parasitics are spread over every node of
+   the diode, the held mirror and its copies. The hold capacitors were sized
+   to use what settling at ss_hot allows, so they give back what the wiring
+   took: 9.0 um (14.64 ns), and 8.5 um, 0.15 pF, once the extracted
+   comparator and its MOS lift capacitors were in (14.88 ns at ss_hot,
+   ``signoff run signoff/stage.toml``). frontend_noise on the extracted stage
+   with 9.0 um capacitors read 0.495 LSB at ss_hot.
+
+Next sample coupled onto the held gates in the redrawn stage
+   The redrawn stage read 0.143 %FS at ff_hot against the row's 0.1
+   (stage_residue). As in the earlier drawn stage, each hold gate takes the
+   next sample from its own input (own coupling, mostly the hold switch's
+   contacts and stubs, about 2.3 fF) and from the other input (cross
+   coupling, mostly the track beside it). We tried track orders in the
+   channel between the copies and the mirror row, at ff_hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Hold-gate tracks
+        - own minus cross, p / n (fF)
+        - residue at ff_hot (%FS)
+      * - each beside the other side's input
+        - 0.00 / -0.40
+        - 0.143
+      * - together, vss between them and the inputs
+        - +1.52 / +1.17
+        - 0.752
+      * - beside the other input, with that input carried 10 um further
+        - -0.60 / -0.67
+        - 0.303
+      * - beside the other input, with own lines of 6 and 5 um
+        - +0.32 / -0.20
+        - 0.076
+
+   The hold gates keep the other side's input beside them over the array,
+   and a short line of each gate's own input, on the other input's level
+   where that track ends, sets the balance. The lengths trade the first
+   point of the ladder (whose next step is -54 uA) against the point that
+   follows the large step, so no length zeroes both. With 0.15 pF hold
+   capacitors and lines of 4.5 and 6.5 um: 0.079 %FS at ff_hot, 0.107 at
+   ss_hot, 0.065 at tt and about 0.04 at ss_cold. At ss_hot the largest error
+   sits on the top point of the range (44.7 uA), where the schematic reads
+   0.040 %FS with its top point at 42.6 uA.
+
+First DRC of the redrawn stage
+   Signoff's DRC found the bottom plates of the hold capacitors too near the
+   residue columns (1.2 um from bottom plate to other metal 3, 1.34 um from
+   the top plate), a via onto the bottom plate under the top plate, and
+   notches of one net where a stub's via and a column's via met on one
+   track. The capacitors moved out, the plate's via went beside the top
+   plate, close vias of one net are joined in metal 1 or bridged in metal 2,
+   and the layout script refuses stubs of two nets closer than 410 nm (a
+   via's 360 nm pad beside a 170 nm stub).
+
 Open
 ----
 
@@ -806,9 +884,14 @@ Changes to the architecture's numbers
 - The residue gain before calibration is 1.5905 in fast mode and 1.5900 in
   low power (stage_gain at tt, schematics), with a dummy on each hold switch.
 - I_ref is about 0.79 I_B (35.6 uA fast, 9.5 uA low power, stage_gain at tt).
-- Each hold gate carries a 0.19 pF MIM capacitor beside its gates, sized so
-  that settling at ss_hot stays under 15 ns, and the hold switch is an LVT
-  NMOS of 4/0.15 um (0.61 kohm at ss_hot, 0.23/gm1).
+- Each hold gate carries a 0.15 pF MIM capacitor (8.5 um square), sized so
+  that the drawn stage with its wiring settles under 15 ns at ss_hot, and the
+  hold switch is an LVT NMOS of 4/0.15 um (0.61 kohm at ss_hot, 0.23/gm1).
+- The stage and comparator form one tile, the comparator against the
+  stage's right side. Fourteen tiles abut in a column: each stage's inputs
+  enter at the bottom edge under its outputs at the top, supplies and bias
+  lines run through on metal 3, and the clocks, which alternate between
+  neighbours, enter each tile from the column's sides.
 - The reference cascodes are of standard threshold, and half of the current
   in the cascode gate's diode comes from iref at both speeds (vnc 0.98 V at
   tt in fast mode, 0.89 V in low power).

@@ -301,18 +301,29 @@ the cascodes, the wiring between cells and the bias lines (findings 14, 18 to
      - The drawn stage and comparator cannot abut; 10.5 and 7.0 fF of sense
        wiring took the low-power threshold at tt from 4.8% to 25.1%.
      - serious
-     - Estimated wire loads on the residue nets (7.5 and 6.0 fF), the sense
-       nets (10.5 and 7.0 fF), holdp and holdn and the V/I's outputs in the
-       top level, the stage fixture and the front-end benches, until the
-       cells are drawn again as one tile (pending).
-     - stage_gain at every corner and sample in both speeds
-       (``comparator_threshold``); ``tests/test_top_netlist.py``.
+     - The stage and comparator are drawn again as one tile that abuts in a
+       column: inputs at the bottom edge under the outputs at the top, the
+       comparator's sense and steering pins facing the stage's at the same
+       heights, sense wires of equal length in both cells (76.0 and 38.2 um),
+       supplies and bias on tracks through the column. The top level and the
+       fixture keep estimated loads only on holdp, holdn, the V/I's outputs
+       and the bias and clock lines.
+     - ``make tile_check`` in CI (every pin on its cell's edge, outputs over
+       inputs, facing pins at one height, through tracks at one x, equal
+       heights); stage_gain at every corner and sample in both speeds on the
+       extracted cells (``comparator_threshold``);
+       ``tests/test_top_netlist.py`` and ``tests/test_tile_check.py``.
    * - 32
      - A swap inside the common-centroid array passes LVS.
      - moderate
-     - A check of each device's mean position in the array, with the tile's
-       redraw (pending, ``array_check``).
-     - Not built yet.
+     - ``tools/array_check.py`` reads Magic's extraction of the drawn stage
+       and fails unless every device's units have their mean position at the
+       array's centre (within 5 nm).
+     - ``make array_check`` in CI; ``tests/test_array_check.py`` builds the
+       stage with ``tests/faults/array_swap.patch`` (two letters of the
+       pattern swapped, which moves M1p by 376 nm and M2p by 235 nm and still
+       matches in ``signoff run signoff/stage.toml --only lvs``) and expects
+       the check to fail, with known answers on hand-written extractions.
    * - 33
      - The comparator's copies drew 16.6 uA at tt and dropped 0.66 to 0.71 V,
        and the latch's kick took their cascodes out of saturation at ss_hot.
@@ -352,7 +363,8 @@ the cascodes, the wiring between cells and the bias lines (findings 14, 18 to
      - Comments measured at the corners they name; the loads of case 31;
        slice_sine prints each bias line's departure at the stages' sampling
        instants and runs no more ngspice processes at once than the cores
-       that signoff hands it; the router goes with the redraw (pending).
+       that signoff hands it; the layout scripts place and wire from hand
+       tables, and refuse stubs or columns of two nets that would touch.
      - ``bias_*_deviation_mv`` and ``wall_*_s`` of slice_sine;
        ``tests/test_slice_bench.py``.
    * - 37

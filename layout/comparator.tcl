@@ -7,16 +7,59 @@ proc plvt {w l gate drain source {side top}} {return [list pfet_01v8_lvt $w $l $
 proc bar {l top bottom} {return [list res_high_po_0p35 0.35 $l $top $bottom -]}
 proc row {name kind x units} {return [dict create name $name kind $kind x $x units $units]}
 
+# MIRROR
+# The logic stack is drawn symmetric about a vertical axis: every partner net's stubs, tracks
+# and columns are the mirror images of its partner's, so that both sides of the latch carry
+# the same wiring. A shared net's units stand on the axis or in mirrored halves.
+set partners {sensep sensen gatep gaten xp xn latchp latchn steerp steern steerpb steernb d db dn bn xlp xln}
+foreach {a b} $partners {
+    dict set mirror_of $a $b
+    dict set mirror_of $b $a
+}
+
+proc partner {net} {
+    global mirror_of
+    if {[dict exists $mirror_of $net]} {return [dict get $mirror_of $net]}
+    return $net
+}
+
+# A unit seen in the mirror has its drain and source contacts exchanged.
+proc mirror_unit {unit} {
+    lassign $unit device w l gate drain source side
+    return [list $device $w $l [partner $gate] [partner $source] [partner $drain] $side]
+}
+
+proc symmetric {left {middle {}}} {
+    return [concat $left $middle [lmap unit [lreverse $left] {mirror_unit $unit}]]
+}
+
+# the x of a row's ring that puts the middle of its units on the axis
+proc centred_x {row_units} {
+    global axis unit_gap ring_margin
+    set width [expr {-$unit_gap}]
+    foreach unit $row_units {
+        lassign $unit device w l gate drain source side
+        set geometry $::units([unit_cell $device $w $l [expr {$side eq "" ? "top" : $side}]])
+        incr width [expr {[dict get $geometry right] - [dict get $geometry left] + $unit_gap}]
+    }
+    return [expr {$axis - $width / 2 - $ring_margin}]
+}
+
 # TWO STACKS
 # The sense loads stand in their own stack at the left, beside the stack of the latch and its
 # logic, because their bars are taller than the other rows together. The second stack's rows
-# and channels follow the first's in the tables that common.tcl draws from.
+# and channels follow the first's in the tables that common.tcl draws from. A channel slot
+# written {a b} holds two partners on one track, a at the left and b at the right.
+proc flat_channels {channels} {
+    return [lmap nets $channels {lmap slot $nets {lindex $slot 0}}]
+}
+
 proc stack_pair {rows_a channels_a y_a rows_b channels_b y_b} {
     global placed track_y
-    set top_a [stack_rows $rows_a $channels_a $y_a]
+    set top_a [stack_rows $rows_a [flat_channels $channels_a] $y_a]
     set placed_a $placed
     set tracks_a $track_y
-    set top_b [stack_rows $rows_b $channels_b $y_b]
+    set top_b [stack_rows $rows_b [flat_channels $channels_b] $y_b]
     set offset [expr {[llength $rows_a] + 1}]
     set merged $placed_a
     foreach row $placed {
@@ -24,20 +67,57 @@ proc stack_pair {rows_a channels_a y_a rows_b channels_b y_b} {
         lappend merged $row
     }
     set placed $merged
-    dict for {channel tracks} $track_y {dict set tracks_a [expr {$channel + $offset}] $tracks}
+    dict for {channel tracks} $track_y {
+        dict set tracks_a [expr {$channel + $offset}] $tracks
+    }
     set track_y $tracks_a
+    foreach channels [list $channels_a $channels_b] first [list 0 $offset] {
+        set index $first
+        foreach nets $channels {
+            foreach slot $nets {
+                if {[llength $slot] == 2} {dict set track_y $index [lindex $slot 1] [track_of $index [lindex $slot 0]]}
+            }
+            incr index
+        }
+    }
     return [list $top_a $top_b]
+}
+
+# Partners on one track must keep to their own sides of the axis.
+proc check_shared_tracks {channels offset columns extend} {
+    global axis
+    set reach {}
+    foreach stub [stubs] {dict lappend reach "[lindex $stub 4] [lindex $stub 0]" [lindex $stub 1]}
+    foreach item $extend {dict lappend reach "[lindex $item 1] [lindex $item 0]" [lindex $item 2]}
+    foreach column $columns {
+        lassign $column net x low high
+        dict for {channel tracks} $::track_y {
+            if {[dict exists $tracks $net] && [dict get $tracks $net] >= $low && [dict get $tracks $net] <= $high} {
+                dict lappend reach "$channel $net" $x
+            }
+        }
+    }
+    set index $offset
+    foreach nets $channels {
+        foreach slot $nets {
+            if {[llength $slot] != 2} continue
+            lassign $slot left right
+            set left_end [tcl::mathfunc::max {*}[dict get $reach "$index $left"]]
+            set right_end [tcl::mathfunc::min {*}[dict get $reach "$index $right"]]
+            if {$left_end >= $axis || $right_end <= $axis || $right_end - $left_end < 500} {
+                error "$left and $right overlap on their track in channel $index"
+            }
+        }
+        incr index
+    }
 }
 
 # LEFT MARGIN AND GAP
 # vdd, vss and speed run through the gap between the stacks, so that no track of either stack
 # crosses the other's channels to reach them.
 set load_x 2000
-set gap_columns {xlp 9500 xln 10500 vss 11500 vdd 12500 speed 13500 sensep 14500 sensen 15500}
-set logic_x 17000
-set unit_pitch 1030     ;# a unit of l = 0.15 and its gap
-set samplers_dx 2250
-set latch_n_dx 2060   ;# each latch_n unit under its latch_p partner, past two reset units
+set gap_columns {xlp 9500 xln 10500 vss 11500 vdd 12500 speed 13500 sensep 15500 sensen 16500}
+set axis 25300
 
 # SENSE LOADS
 # XRp and XRn are one bar each. XRlp and XRln are three bars in series each, because one bar of
@@ -47,63 +127,58 @@ set loads [list [bar $bar_l b2p vdd] [bar $bar_l b2p b1p] [bar $bar_l xlp b1p] [
     [bar 64 xln sensen] [bar $bar_l xln b1n] [bar $bar_l b2n b1n] [bar $bar_l b2n vdd]]
 
 # SAMPLERS AND FIRE DELAY, gates down
-set samplers [list [pmos 0.84 0.15 latch latchb vdd bottom] \
-    [plvt 0.42 0.35 latch gatep sensep bottom] [plvt 0.42 0.35 latch sensen gaten bottom] \
-    [pmos 1.68 0.15 latchb fire vdd bottom]]
+# Each fire-delay PMOS is two halves of its width, one each side of the axis.
+set samplers [symmetric [list [plvt 0.42 0.35 latch sensen gaten bottom] \
+    [pmos 0.84 0.15 latchb vdd fire bottom] [pmos 0.42 0.15 latch latchb vdd bottom]]]
 
 # INPUT PAIR, gates down
-# Common centroid: the tail's two units on the axis, the pair as ABBA around them, the lift
-# capacitors beside the pair and dummies at its ends.
-set input [list [nmos 4 0.5 vss vss vss bottom] [nmos 1 0.5 gatep fire fire bottom] \
-    [nmos 4 0.5 gaten xp tail bottom] [nmos 4 0.5 gatep xn tail bottom] \
-    [nmos 2 0.15 fire vss tail bottom] [nmos 2 0.15 fire tail vss bottom] \
-    [nmos 4 0.5 gatep tail xn bottom] [nmos 4 0.5 gaten tail xp bottom] \
-    [nmos 1 0.5 gaten fire fire bottom] [nmos 4 0.5 vss vss vss bottom] \
-    [nmos 0.42 0.15 latch latchb vss bottom] [nmos 0.84 0.15 latchb fire vss bottom]]
+# Each input device is two units side by side on its own side of the axis, so that xp and xn
+# never cross it. This gives up the common centroid for equal wiring. The tail units face
+# each other across the first fire-delay NMOS, which is too narrow to halve and so stands on
+# the axis among shared nets only. The second one's halves stand at the ends.
+set input [symmetric [list [nmos 0.42 0.15 latchb fire vss bottom] [nmos 4 0.5 vss vss vss bottom] \
+    [nmos 1 0.5 gaten fire fire bottom] [nmos 4 0.5 gaten xp tail bottom] [nmos 4 0.5 gaten tail xp bottom] \
+    [nmos 2 0.15 fire vss tail bottom]] [list [nmos 0.42 0.15 latch latchb vss bottom]]]
 
 # LATCH PAIRS
-# Each latch device is two units of half its width, ABBA.
-set latch_n [list [nmos 2 0.6 vss vss vss bottom] [nmos 2 0.6 latchn latchp xp bottom] \
-    [nmos 2 0.6 latchp latchn xn bottom] [nmos 2 0.6 latchp xn latchn bottom] [nmos 2 0.6 latchn xp latchp bottom] \
-    [nmos 2 0.6 vss vss vss bottom]]
-set latch_p [list [pmos 0.42 0.15 latch xp vdd bottom] [pmos 0.42 0.15 latch latchp vdd bottom] \
-    [pmos 2 0.6 vdd vdd vdd bottom] [pmos 2 0.6 latchn latchp vdd bottom] [pmos 2 0.6 latchp vdd latchn bottom] \
-    [pmos 2 0.6 latchp latchn vdd bottom] [pmos 2 0.6 latchn vdd latchp bottom] [pmos 2 0.6 vdd vdd vdd bottom] \
-    [pmos 0.42 0.15 latch latchn vdd bottom] [pmos 0.42 0.15 latch xn vdd bottom]]
+# Each latch device is two units of half its width on its own side, as in the input pair.
+set latch_n [symmetric [list [nmos 2 0.6 latchn latchp xp] [nmos 2 0.6 latchn xp latchp]]]
+set latch_p [symmetric [list [pmos 0.42 0.15 latch xp vdd bottom] [pmos 0.42 0.15 latch latchp vdd bottom] \
+    [pmos 2 0.6 vdd vdd vdd bottom] [pmos 2 0.6 latchn latchp vdd bottom] [pmos 2 0.6 latchn vdd latchp bottom]]]
 
 # STEERING AND SR LATCH
 # Each n unit stands under its p partner, drain under drain, so that their stubs meet on one
-# track and the sources go to the outer tracks.
-set logic_n [list [nmos 0.42 0.15 speed speedb vss bottom] \
-    [nmos 1.5 0.15 latchn steerpb vss bottom] [nmos 1.5 0.15 steerpb steerp vss bottom] \
-    [nmos 0.42 0.15 steerpb d vss bottom] [nmos 0.42 0.15 db d vss bottom] \
-    [nmos 0.42 0.15 d db vss bottom] [nmos 0.42 0.15 steernb db vss bottom] \
-    [nmos 1.5 0.15 steernb steern vss bottom] [nmos 1.5 0.15 latchp steernb vss bottom]]
-set logic_p [list [pmos 1 0.15 speedb xlp vdd bottom] [pmos 0.84 0.15 speed speedb vdd] \
-    [pmos 0.84 0.15 latchn steerpb vdd] [pmos 3 0.15 steerpb steerp vdd] \
-    [pmos 0.84 0.15 steerpb vdd dn] [pmos 0.84 0.15 db d dn] \
-    [pmos 0.84 0.15 d db bn] [pmos 0.84 0.15 steernb vdd bn] \
-    [pmos 3 0.15 steernb steern vdd] [pmos 0.84 0.15 latchp steernb vdd] [pmos 1 0.15 speedb xln vdd bottom]]
+# track and the sources go to the outer tracks. The speed inverter stands on the axis.
+set logic_n [symmetric [list [nmos 1.5 0.15 latchp steernb vss bottom] [nmos 1.5 0.15 steernb steern vss bottom] \
+    [nmos 0.42 0.15 steernb db vss bottom] [nmos 0.42 0.15 d db vss bottom]] \
+    [list [nmos 0.42 0.15 speed speedb vss bottom]]]
+set logic_p [symmetric [list [pmos 1 0.15 speedb xln vdd bottom] [pmos 0.84 0.15 latchp steernb vdd] \
+    [pmos 3 0.15 steernb steern vdd] [pmos 0.84 0.15 steernb bn vdd] [pmos 0.84 0.15 d db bn]] \
+    [list [pmos 0.84 0.15 speed speedb vdd]]]
 
 # CHANNELS, each from the bottom up
 # The sense tracks lie at the stage's sense pins, and the steering tracks at its steering pins.
+# Where units of the rows above and below stand within a stub space of each other, the lower
+# row's net takes the lower track.
 set load_channels {
     {sensep sensen b1p b1n vdd vss}
-    {xlp xln b2p b2n}
+    {xlp xln {b2p b2n}}
 }
 set logic_channels {
     {vdd latch latchb}
-    {vdd sensep sensen gatep gaten fire latchb latch vss}
-    {fire tail latchb xp xn vss latchp latchn}
-    {vss xp xn latchp latchn latch vdd}
-    {xp xn vdd latchp latchn speed steerpb steernb d db vss}
-    {vss speedb steerp steerpb steern steernb d db dn bn vdd}
-    {steerpb steernb db d speed latchn latchp xlp xln vdd}
+    {sensep sensen vdd latchb {gaten gatep} fire latch vss}
+    {tail fire latchb vss {xp xn} {latchp latchn}}
+    {latchp latchn vdd latch}
+    {vdd {xp xn} {latchp latchn} {steernb steerpb} d db speed}
+    {vss speedb steerp steerpb steern steernb {db d} {bn dn} vdd}
+    {vdd {latchp latchn} {steernb steerpb} xlp xln d db speed}
 }
 set load_rows [list [row loads n $load_x $loads]]
-set logic_rows [list [row samplers p [expr {$logic_x + $samplers_dx}] $samplers] [row input n $logic_x $input] \
-    [row latch_n n [expr {$logic_x + $latch_n_dx}] $latch_n] [row latch_p p [expr {$logic_x + $latch_n_dx - 2 * $unit_pitch}] $latch_p] \
-    [row logic_n n [expr {$logic_x + $unit_pitch}] $logic_n] [row logic_p p $logic_x $logic_p]]
+set logic_rows {}
+foreach {name kind row_units} [list samplers p $samplers input n $input latch_n n $latch_n latch_p p $latch_p \
+        logic_n n $logic_n logic_p p $logic_p] {
+    lappend logic_rows [row $name $kind [centred_x $row_units] $row_units]
+}
 
 # The logic stack is set once at 0 to find where its steering tracks fall, then moved onto the pins.
 set load_y [expr {[dict get $stage_edge sensep] - $channel_margin}]
@@ -119,7 +194,10 @@ foreach row $placed {puts "ROW [dict get $row name] [dict get $row ring]"}
 set width [expr {[tcl::mathfunc::max {*}[lmap row $placed {lindex [dict get $row ring] 2}]] + 1500}]
 
 # COLUMNS
-proc span {net first last} {return [list [expr {[track_of $first $net] - 200}] [expr {[track_of $last $net] + 200}]]}
+proc span {net first last} {
+    set ys [list [track_of $first $net] [track_of $last $net]]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}]]
+}
 set columns {}
 foreach {net x} $gap_columns {
     if {$net in {vss vdd speed}} {lappend columns [list $net $x 0 $tile_height]}
@@ -127,11 +205,15 @@ foreach {net x} $gap_columns {
 foreach {net first last} {xlp 1 8 xln 1 8 sensep 0 3 sensen 0 3} {
     lappend columns [list $net [dict get $gap_columns $net] {*}[span $net $first $last]]
 }
-foreach {net x first last} {
-    steerpb 19500 6 8  xp 20500 4 6  latchb 22500 2 4  fire 23500 3 4  latchp 24500 4 8
-    latchn 25500 4 8  xn 26500 4 6  steernb 27500 6 8  d 28500 6 8  db 29500 6 8  latch 31500 2 5
+# Left-side columns as offsets from the axis, each with its partner's at the mirrored offset.
+# latch stands on the axis.
+lappend columns [list latch $axis {*}[span latch 2 5]]
+foreach {net offset first last} {
+    xp -1000 4 6  latchp -2000 4 8  steernb -3000 6 8  db -4000 6 8  fire -5000 3 4  latchb -6000 2 4
 } {
-    lappend columns [list $net $x {*}[span $net $first $last]]
+    lappend columns [list $net [expr {$axis + $offset}] {*}[span $net $first $last]]
+    set other [partner $net]
+    lappend columns [list $other [expr {$axis - $offset}] {*}[span $other $first $last]]
 }
 
 # EDGES
@@ -140,9 +222,20 @@ foreach {net x first last} {
 set sense_end [tcl::mathfunc::max {*}[lmap stub [stubs] {
     expr {[lindex $stub 0] in {sensep sensen} && [lindex $stub 4] == 3 ? [lindex $stub 1] : 0}}]]
 set extend [list {sensep 0 0} {sensen 0 0} [list sensep 3 $sense_end] [list sensen 3 $sense_end] \
-    [list latch 5 $width] [list d 7 $width] [list db 7 $width]]
+    [list latch 5 $width] [list d 8 $width] [list db 8 $width]]
 foreach net {steerp steerpb steern steernb} {lappend extend [list $net $steer_channel 0]}
 
+# TRIMS
+# The stage's pins, the gap columns and the sense tracks leave some partners unequal. The
+# lighter track runs on past its last pin to the x given here from the axis. The steering,
+# xln and d entries match lengths, and the others were set from the extracted capacitances.
+set trims {
+    steern 7 2000  steernb 7 4340  xln 8 4370  d 8 -4000
+    gatep 3 5600  xn 4 4400  latchp 4 -3100
+}
+foreach {net channel offset} $trims {lappend extend [list $net $channel [expr {$axis + $offset}]]}
+
+check_shared_tracks $logic_channels 2 $columns $extend
 draw_wiring comparator_draft $columns $extend
 
 # the stage's supply pins reach the through columns
@@ -152,6 +245,18 @@ foreach net {vss vdd} {
     set y [dict get $stage_edge $net]
     rect m2 0 [expr {$y - $track_width / 2}] $x [expr {$y + $track_width / 2}]
     via2_at $x $y
+}
+
+# The latch_n ring's tie crosses xp's track on its way down to vss, so the ring is tied at its
+# right end as well, across xn's.
+foreach row $placed {
+    if {[dict get $row name] ne "latch_n"} continue
+    lassign [dict get $row ring] x1 y1 x2 y2
+    set y [track_of [dict get $row index] vss]
+    centred_box $x2 $y1 170 170
+    sky130::mcon_draw vert
+    rect m1 [expr {$x2 - 85}] $y [expr {$x2 + 85}] $y1
+    via1_at $x2 $y
 }
 
 # SENSE LENGTHS
@@ -204,8 +309,8 @@ foreach net {sensep sensen steerp steerpb steern steernb vss vdd} {
     edge_label $net 0 [dict get $stage_edge $net] metal2
 }
 edge_label latch $width [track_of 5 latch] metal2
-edge_label d $width [track_of 7 d] metal2
-edge_label db $width [track_of 7 db] metal2
+edge_label d $width [track_of 8 d] metal2
+edge_label db $width [track_of 8 db] metal2
 
 puts "comparator $width x $tile_height nm"
 write_layout comparator_draft comparator build/layout/comparator.gds
