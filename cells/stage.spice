@@ -11,8 +11,8 @@ XSp inp track g2p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=
 XSn inn track g2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDp g2p trackb g2p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half-size dummy takes back the switch's charge
 XDn g2n trackb g2n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 0.15 pF, as much as settling at ss_hot allows with the drawn wiring
-XChn g2n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XChp g2p vss sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0  $ 0.13 pF, as much as settling at ss_hot allows with the drawn wiring
+XChn g2n vss sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
 XIp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the two dummies
 XIn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

@@ -553,30 +553,70 @@ Over the corners the fast-mode total runs from 7.40 mW (ss_cold) to 9.31 mW
 Layout
 ------
 
-The stage and its comparator were drawn in Magic Tcl from the kit's device
-generators before their redesign for noise. Those cells still pass DRC, but
-they no longer match the schematics, so no bench above simulates them and
-``signoff/stage.toml`` ends ``SIGNOFF OPEN`` until they are drawn again. The
-areas below are those of the earlier cells.
+The stage and its comparator are drawn in Magic Tcl from the kit's device
+generators, placed in rows and wired on hand-written channels of metal-2
+tracks with metal-3 columns (``layout/``). Together they form one tile, the
+comparator against the stage's right side, and fourteen tiles abut in the
+slice's column:
+
+- The residue enters each stage at its bottom edge and leaves at its top
+  edge at the same x, so that stage k+1's inputs land on stage k's outputs;
+  the crossing of the outputs is drawn inside the stage.
+- The comparator's sense and steering pins face the stage's at the same
+  heights and in the same order. The sense wires are of equal length inside
+  each cell (76.0 um in the stage, 52.6 um in the comparator).
+- vss, vdd and the bias lines (vnc, vnb, vpb, vpc in the stage, speed in
+  the comparator) run through both cells on metal 3 from the bottom edge to
+  the top edge. The clocks alternate between neighbouring tiles, so track
+  enters each stage at its left edge and latch each comparator at its right
+  edge; the bits d and db leave on the right.
+- The input diodes and held mirrors of both sides form one common-centroid
+  row with dummies, checked by ``make array_check``; the comparator is drawn
+  mirror-symmetric about one axis.
+
+Every pin lies on its cell's boundary (``make tile_check``). Both cells pass
+signoff's DRC and LVS, and the benches simulate their merged extracted
+netlists (``make extracted``). The column (``make column``) is placed by
+abutment alone for its area and floorplan; its own DRC and LVS go through
+signoff once the whole slice is drawn.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Size (um)
      - Area (um2)
      - Source
    * - stage
-     - 9319.5
+     - 79.3 x 99.7
+     - 7903.6
      - drawn, signoff/stage.toml
    * - comparator
-     - 2425.4
+     - 35.3 x 99.7
+     - 3523.2
      - drawn, signoff/stage.toml
+   * - column of fourteen tiles
+     - 114.6 x 1395.5
+     - 159975
+     - placed, ``make column``
    * - radix converter
-     - 102499 die (320 x 320 um), 42927 of cells (3645 cells, 44%
-       utilisation)
+     - 320 x 320 die
+     - 102499 die, 42927 of cells (3645 cells, 44% utilisation)
      - stock flow, sky130hd (radix_flow)
 
 The track/hold, V/I, bias generator and clock phases are not drawn.
+
+.. image:: img/stage_layout.png
+
+.. image:: img/comparator_layout.png
+
+The drawn stage (left edge at x = 0, inputs at the bottom, hold capacitors at
+the bottom on each side of the residue columns) and comparator
+(``make layout_images``).
+
+.. image:: img/column_layout.png
+
+The column of fourteen tiles (``make column``).
 
 Curves
 ------

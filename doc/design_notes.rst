@@ -492,10 +492,11 @@ Drawn stage slower than its schematic
    36 fF). That gave 15.34 ns: the parasitics are spread over every node of
    the diode, the held mirror and its copies. The hold capacitors were sized
    to use what settling at ss_hot allows, so they give back what the wiring
-   took: 9.0 um (14.64 ns), and 8.5 um, 0.15 pF, once the extracted
-   comparator and its MOS lift capacitors were in (14.88 ns at ss_hot,
-   ``signoff run signoff/stage.toml``). frontend_noise on the extracted stage
-   with 9.0 um capacitors read 0.495 LSB at ss_hot.
+   took: 9.0 um (14.64 ns), then 8.5 um once the extracted comparator and
+   its MOS lift capacitors were in (14.92 ns at ss_hot, ``signoff run
+   signoff/stage.toml``), and 8.0 um, 0.13 pF, to keep some margin (14.52 ns).
+   frontend_noise on the extracted stage read 0.495 LSB at ss_hot with 9.0 um
+   capacitors and 0.514 LSB with 8.0 um.
 
 Next sample coupled onto the held gates in the redrawn stage
    The redrawn stage read 0.143 %FS at ff_hot against the row's 0.1
@@ -528,11 +529,9 @@ Next sample coupled onto the held gates in the redrawn stage
    and a short line of each gate's own input, on the other input's level
    where that track ends, sets the balance. The lengths trade the first
    point of the ladder (whose next step is -54 uA) against the point that
-   follows the large step, so no length zeroes both. With 0.15 pF hold
-   capacitors and lines of 4.5 and 6.5 um: 0.079 %FS at ff_hot, 0.107 at
-   ss_hot, 0.065 at tt and about 0.04 at ss_cold. At ss_hot the largest error
-   sits on the top point of the range (44.7 uA), where the schematic reads
-   0.040 %FS with its top point at 42.6 uA.
+   follows the large step, so no length zeroes both. With lines of 4.5 and
+   6.5 um the row is met at tt, ss_cold and ff_hot and missed at ss_hot (see
+   "Residue linearity at ss_hot on the drawn cells" under Open).
 
 First DRC of the redrawn stage
    Signoff's DRC found the bottom plates of the hold capacitors too near the
@@ -544,8 +543,60 @@ First DRC of the redrawn stage
    and the layout script refuses stubs of two nets closer than 410 nm (a
    via's 360 nm pad beside a 170 nm stub).
 
+Comparator thresholds off centre on the first redrawn comparator
+   The first redrawn comparator placed its input and latch pairs in ABBA
+   order but left its partner nets unequal in the extraction (gatep 6.01
+   against gaten 5.43 fF, xp 10.12 against xn 10.75 fF, steerpb 10.65
+   against steernb 13.24 fF). stage_gain on the extracted cells put four of
+   40 values outside 12.5% at tt and ss_cold, at most 16.5%, all in low power
+   and on one side (mean -0.46 uA at tt against +0.22 uA on the schematics).
+   The comparator is now drawn mirror-symmetric about one axis: each row is
+   its left half and that half turned round with every net swapped for its
+   partner, each pair's two units stand on their own side so that no pair net
+   crosses the axis, shared devices are split into half units on each side,
+   and short trims from one table make up what the stage's fixed pin order
+   leaves. Every partner pair's extracted total now agrees within 0.055 fF,
+   and stage_gain read at most 10.3% at tt and ss_cold and 11.8% at ss_hot
+   and ff_hot over ten samples and both speeds.
+
 Open
 ----
+
+Residue linearity at ss_hot on the drawn cells
+   stage_residue on the extracted stage and comparator reads 0.1035 %FS at
+   ss_hot against the row's 0.1 (0.079 at ff_hot, 0.072 at tt, 0.090 at
+   ss_cold; the schematics read 0.040 at ss_hot). The largest error, +93 to
+   +106 nA, sits on the top point of the ladder at 44.7 uA, 99% of the
+   stage's range; the extracted driver stage carries its ladder 5% wider
+   than the schematic one, whose top point (42.6 uA, -36 nA) stays further
+   from the edge. Four attempts are recorded, all at ss_hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - residue at ss_hot (%FS)
+        - top point (nA)
+      * - own lines 3.0 and 5.0 um, 0.15 pF
+        - 0.112
+        - +101
+      * - own lines 3.0 and 8.0, 4.5 and 6.5, 2.0 and 3.0 um
+        - 0.106, 0.107, 0.118
+        - +96, +96, +106
+      * - trackb's coupling to the two hold gates balanced (0.33 fF added to
+          g2p in the extracted netlist)
+        - 0.121
+        - -39 (the point after the large step went to -108)
+      * - hold capacitors 0.13 pF (settling 14.52 ns instead of 14.92)
+        - 0.1035
+        - +93
+
+   The top point does not follow the coupling trims or the faster settling,
+   which points to the stage itself at the edge of its range at ss_hot, where
+   the output node's NMOS side has its least margin (28 mV). The next-sample
+   part is dynamic here: with the clock at half speed (``--at tclk=62.5n``)
+   the first point's error went from -69 to 0 nA, though that record covers
+   only the lower half of the ladder. The row stays pending with 0.1035 %FS.
 
 Model mismatch draws
    This record is of the stage and comparator before the noise redesign and
@@ -884,7 +935,7 @@ Changes to the architecture's numbers
 - The residue gain before calibration is 1.5905 in fast mode and 1.5900 in
   low power (stage_gain at tt, schematics), with a dummy on each hold switch.
 - I_ref is about 0.79 I_B (35.6 uA fast, 9.5 uA low power, stage_gain at tt).
-- Each hold gate carries a 0.15 pF MIM capacitor (8.5 um square), sized so
+- Each hold gate carries a 0.13 pF MIM capacitor (8.0 um square), sized so
   that the drawn stage with its wiring settles under 15 ns at ss_hot, and the
   hold switch is an LVT NMOS of 4/0.15 um (0.61 kohm at ss_hot, 0.23/gm1).
 - The stage and comparator form one tile, the comparator against the

@@ -121,7 +121,7 @@ set input_x [dict create p [expr {$centre - 1200}] n [expr {$centre + 1200}]]
 # At the bottom on each side of the residue columns: the bottom plate sits on the lowest vss
 # track, and the top plate reaches its hold gate's track through m4 and a column. The kit's
 # bottom plate reaches past the top plate on the right, where its via to vss goes.
-set mim_side 8.5
+set mim_side 8.0
 load stage_mim
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $mim_side l $mim_side]]
