@@ -336,8 +336,13 @@ Planted comparator fault inside the redundancy
    the later stages absorb with a gain of 1.592 and a step of 35.5 uA, so
    fast mode kept every code and only low power lost 2. At half length
    (l=1.5) the threshold moves to 29.0 uA and model_adc at tt finds 153
-   missing codes in fast mode and 79 in low power, which is the fault
-   entry ``short_comparator_copies``.
+   missing codes in fast mode and 79 in low power. Since the tile was drawn
+   again, the fault (``copy_unit_other_side``) draws one of the n side's four
+   copies on the p side, in the schematic and the layout alike, which moves
+   the threshold to about -0.5 I_B without moving any other unit of the row;
+   a shorter copy shifted every unit after it and the layout script refused
+   its stubs. The settling fault draws the hold capacitors 16 um square for
+   8 um (``large_hold_capacitors``) for the same reason.
 
 Bench-time table failed on the logic benches
    The first CI run with the radix converter printed ``bench_times: a
