@@ -10,7 +10,9 @@ proc row {name kind x units} {return [dict create name $name kind $kind x $x uni
 # MIRROR
 # The logic stack is drawn symmetric about a vertical axis: every partner net's stubs, tracks
 # and columns are the mirror images of its partner's, so that both sides of the latch carry
-# the same wiring. A shared net's units stand on the axis or in mirrored halves.
+# the same wiring. A shared net's units stand on the axis or in mirrored halves. The input
+# pair and the latch pairs are the exception: they stand in ABBA order, so their units are
+# mirrored with the nets kept, and each pair net's tracks cross the axis.
 set partners {sensep sensen gatep gaten xp xn latchp latchn steerp steern steerpb steernb d db dn bn xlp xln}
 foreach {a b} $partners {
     dict set mirror_of $a $b
@@ -29,8 +31,20 @@ proc mirror_unit {unit} {
     return [list $device $w $l [partner $gate] [partner $source] [partner $drain] $side]
 }
 
+proc flip_unit {unit} {
+    lassign $unit device w l gate drain source side
+    return [list $device $w $l $gate $source $drain $side]
+}
+
 proc symmetric {left {middle {}}} {
     return [concat $left $middle [lmap unit [lreverse $left] {mirror_unit $unit}]]
+}
+
+# the outside units, the pair as outer and inner unit, the middle, the pair again as inner and
+# outer unit, then the outside units mirrored
+proc abba {outside outer inner {middle {}}} {
+    return [concat $outside [list $outer $inner] $middle [list [flip_unit $inner] [flip_unit $outer]] \
+        [lmap unit [lreverse $outside] {mirror_unit $unit}]]
 }
 
 # the x of a row's ring that puts the middle of its units on the axis
@@ -132,19 +146,20 @@ set samplers [symmetric [list [plvt 0.42 0.35 latch sensen gaten bottom] \
     [pmos 0.84 0.15 latchb vdd fire bottom] [pmos 0.42 0.15 latch latchb vdd bottom]]]
 
 # INPUT PAIR, gates down
-# Each input device is two units side by side on its own side of the axis, so that xp and xn
-# never cross it. This gives up the common centroid for equal wiring. The tail units face
-# each other across the first fire-delay NMOS, which is too narrow to halve and so stands on
-# the axis among shared nets only. The second one's halves stand at the ends.
-set input [symmetric [list [nmos 0.42 0.15 latchb fire vss bottom] [nmos 4 0.5 vss vss vss bottom] \
-    [nmos 1 0.5 gaten fire fire bottom] [nmos 4 0.5 gaten xp tail bottom] [nmos 4 0.5 gaten tail xp bottom] \
-    [nmos 2 0.15 fire vss tail bottom]] [list [nmos 0.42 0.15 latch latchb vss bottom]]]
+# ABBA with XMin outside and XMip inside, the tail units facing each other across the first
+# fire-delay NMOS on the axis, and a dummy at each end of the pair. The lift capacitors and
+# the halves of the second fire-delay NMOS stand outside the dummies.
+set input [abba [list [nmos 0.42 0.15 latchb fire vss bottom] [nmos 1 0.5 gaten fire fire bottom] \
+    [nmos 4 0.5 vss vss vss bottom]] [nmos 4 0.5 gatep tail xn bottom] [nmos 4 0.5 gaten xp tail bottom] \
+    [symmetric [list [nmos 2 0.15 fire vss tail bottom]] [list [nmos 0.42 0.15 latch latchb vss bottom]]]]
 
 # LATCH PAIRS
-# Each latch device is two units of half its width on its own side, as in the input pair.
-set latch_n [symmetric [list [nmos 2 0.6 latchn latchp xp] [nmos 2 0.6 latchn xp latchp]]]
-set latch_p [symmetric [list [pmos 0.42 0.15 latch xp vdd bottom] [pmos 0.42 0.15 latch latchp vdd bottom] \
-    [pmos 2 0.6 vdd vdd vdd bottom] [pmos 2 0.6 latchn latchp vdd bottom] [pmos 2 0.6 latchn vdd latchp bottom]]]
+# Each latch device is two units of half its width, ABBA, with XNlp and XPlp outside, so each
+# latch_p gate stands over a latch_n gate of the same net. The latch_n dummies take their
+# gates down, because a vss stub from above would cross the input pair's drain stubs.
+set latch_n [abba [list [nmos 2 0.6 vss vss vss bottom]] [nmos 2 0.6 latchn xp latchp] [nmos 2 0.6 latchp latchn xn]]
+set latch_p [abba [list [pmos 0.42 0.15 latch xp vdd bottom] [pmos 0.42 0.15 latch latchp vdd bottom] \
+    [pmos 2 0.6 vdd vdd vdd bottom]] [pmos 2 0.6 latchn vdd latchp bottom] [pmos 2 0.6 latchp latchn vdd bottom]]
 
 # STEERING AND SR LATCH
 # Each n unit stands under its p partner, drain under drain, so that their stubs meet on one
@@ -159,17 +174,20 @@ set logic_p [symmetric [list [pmos 1 0.15 speedb xln vdd bottom] [pmos 0.84 0.15
 # CHANNELS, each from the bottom up
 # The sense tracks lie at the stage's sense pins, and the steering tracks at its steering pins.
 # Where units of the rows above and below stand within a stub space of each other, the lower
-# row's net takes the lower track.
+# row's net takes the lower track. The pairs' tracks are ordered so that partners have like
+# neighbours: the gate tracks lie at the top of channel 3, clear of fire, latch and latchb,
+# each x track lies beside its own latch node in channel 4, and the x track lies between
+# latchp and latchn in channel 6.
 set load_channels {
     {sensep sensen b1p b1n vdd vss}
     {xlp xln {b2p b2n}}
 }
 set logic_channels {
     {vdd latch latchb}
-    {sensep sensen vdd latchb {gaten gatep} fire latch vss}
-    {tail fire latchb vss {xp xn} {latchp latchn}}
-    {latchp latchn vdd latch}
-    {vdd {xp xn} {latchp latchn} {steernb steerpb} d db speed}
+    {sensep sensen vdd latchb fire latch vss gatep gaten}
+    {tail fire latchb vss xp latchp latchn xn}
+    {vss latchp latchn vdd latch}
+    {vdd latchp {xp xn} latchn speed {steernb steerpb} d db}
     {vss speedb steerp steerpb steern steernb {db d} {bn dn} vdd}
     {vdd {latchp latchn} {steernb steerpb} xlp xln d db speed}
 }
@@ -205,15 +223,31 @@ foreach {net x} $gap_columns {
 foreach {net first last} {xlp 1 8 xln 1 8 sensep 0 3 sensen 0 3} {
     lappend columns [list $net [dict get $gap_columns $net] {*}[span $net $first $last]]
 }
-# Left-side columns as offsets from the axis, each with its partner's at the mirrored offset.
-# latch stands on the axis.
-lappend columns [list latch $axis {*}[span latch 2 5]]
+# Left-side columns as offsets from the axis, each with its partner's at the mirrored offset
+# and over the same height, because the ABBA pairs' tracks in a channel lie one above the
+# other.
 foreach {net offset first last} {
-    xp -1000 4 6  latchp -2000 4 8  steernb -3000 6 8  db -4000 6 8  fire -5000 3 4  latchb -6000 2 4
+    xp -1000 4 6  latchp -2000 4 8  steernb -3000 6 8  db -4000 6 8  fire -5000 3 4  latchb -6000 2 4  latch -3000 2 5
 } {
-    lappend columns [list $net [expr {$axis + $offset}] {*}[span $net $first $last]]
     set other [partner $net]
-    lappend columns [list $other [expr {$axis - $offset}] {*}[span $other $first $last]]
+    set ends [concat [span $net $first $last] [span $other $first $last]]
+    set low [tcl::mathfunc::min {*}$ends]
+    set high [tcl::mathfunc::max {*}$ends]
+    lappend columns [list $net [expr {$axis + $offset}] $low $high] [list $other [expr {$axis - $offset}] $low $high]
+}
+
+# GATE KICK
+# The gates float once the samplers open, so fire, latch and latchb must couple equally into
+# gatep and gaten: 0.1 fF more from fire on one gate moves the threshold by about 3% of the
+# range in fast mode. The tail units and the first fire-delay NMOS stand beside the inner
+# units, so the latch columns and a short fire spur in channel 3 stand nearer the outer ones
+# to even the coupling. The spur ends below the input ring to stay clear of xn's drains.
+set fire_spur 4000
+foreach row $placed {
+    set ring([dict get $row name]) [concat [dict get $row ring] [dict get $row index]]
+}
+foreach x [list [expr {$axis - $fire_spur}] [expr {$axis + $fire_spur}]] {
+    lappend columns [list fire $x [expr {[track_of 3 fire] - 200}] [lindex $ring(input) 1]]
 }
 
 # EDGES
@@ -224,14 +258,20 @@ set sense_end [tcl::mathfunc::max {*}[lmap stub [stubs] {
 set extend [list {sensep 0 0} {sensen 0 0} [list sensep 3 $sense_end] [list sensen 3 $sense_end] \
     [list latch 5 $width] [list d 8 $width] [list db 8 $width]]
 foreach net {steerp steerpb steern steernb} {lappend extend [list $net $steer_channel 0]}
+lappend extend [list vss [expr {[lindex $ring(latch_n) 4] + 1}] [lindex $ring(latch_n) 0]] \
+    [list vss [expr {[lindex $ring(latch_n) 4] + 1}] [lindex $ring(latch_n) 2]]
 
 # TRIMS
 # The stage's pins, the gap columns and the sense tracks leave some partners unequal. The
 # lighter track runs on past its last pin to the x given here from the axis. The steering,
-# xln and d entries match lengths, and the others were set from the extracted capacitances.
+# xln and d entries match lengths. In the first row of the ABBA entries the inner device's
+# track runs out to the outer one's ends, and the rest were set from the extracted
+# capacitances: latchn runs on beside xp and xn in channel 6, so that each x node couples to
+# latchn as its partner couples to latchp, and latchp in channel 5 makes up the totals.
 set trims {
     steern 7 2000  steernb 7 4340  xln 8 4370  d 8 -4000
-    gatep 3 5600  xn 4 4400  latchp 4 -3100
+    gaten 3 3615  xp 4 -3220  xp 4 3220  latchn 4 -1775
+    gaten 3 -11350  latchn 6 -5075  latchn 6 9100  xn 6 8550  latchp 5 -7300  latchp 5 7300
 }
 foreach {net channel offset} $trims {lappend extend [list $net $channel [expr {$axis + $offset}]]}
 
@@ -248,15 +288,26 @@ foreach net {vss vdd} {
 }
 
 # The latch_n ring's tie crosses xp's track on its way down to vss, so the ring is tied at its
-# right end as well, across xn's.
-foreach row $placed {
-    if {[dict get $row name] ne "latch_n"} continue
-    lassign [dict get $row ring] x1 y1 x2 y2
-    set y [track_of [dict get $row index] vss]
-    centred_box $x2 $y1 170 170
+# right end as well, across xn's, and joins a stub's via where one is near. The vss track
+# above the ring holds only the dummies' drains and sources, so it is tied to the ring at
+# both upper corners.
+lassign $ring(latch_n) x1 y1 x2 y2 index
+foreach {x y_ring channel} [list $x2 $y1 $index $x1 $y2 [expr {$index + 1}] $x2 $y2 [expr {$index + 1}]] {
+    set y [track_of $channel vss]
+    centred_box $x $y_ring 170 170
     sky130::mcon_draw vert
-    rect m1 [expr {$x2 - 85}] $y [expr {$x2 + 85}] $y1
-    via1_at $x2 $y
+    rect m1 [expr {$x - 85}] $y [expr {$x + 85}] $y_ring
+    set near {}
+    foreach stub [stubs] {
+        if {[lindex $stub 0] eq "vss" && [lindex $stub 4] == $channel && abs([lindex $stub 1] - $x) < 500} {
+            set near [lindex $stub 1]
+        }
+    }
+    if {$near eq ""} {
+        via1_at $x $y
+    } else {
+        rect m1 [expr {min($x, $near) - 85}] [expr {$y - 165}] [expr {max($x, $near) + 85}] [expr {$y + 165}]
+    }
 }
 
 # SENSE LENGTHS
