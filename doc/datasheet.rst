@@ -12,16 +12,16 @@ weights, an offset and a third-order term that an offline least-squares fit
 finds on a DC ramp. The speed pin selects 32 MS/s, or 8 MS/s at a quarter of
 the bias current.
 
-Every figure below names where it comes from. "Schematic" is the blocks as
-hand-written netlists with estimated wire loads between them, "transistors"
-is the whole slice of them in one ngspice run, and "model" is the
-real-number SystemVerilog model with its parameters from block runs at the
-same corner. The stage and comparator were redesigned for noise on their
-schematics after they were first drawn, so no figure below comes from an
-extracted layout until they are drawn again; the layout section gives the
-areas of the earlier drawn cells. Noise figures are estimates
-from .noise, because ngspice has no periodic noise analysis and its devices
-are silent in transient.
+Every figure below names where it comes from. "Extracted stage" is the
+drawn stage's merged extracted netlist with the other blocks as hand-written
+netlists, the comparator among them, and estimated wire loads only where no
+cell is drawn; "transistors" is the whole slice in one ngspice run on the
+same netlists, and "model" is the real-number SystemVerilog model with its
+parameters from block runs at the same corner. The drawn comparator passes
+DRC and LVS, but its latch nodes glitch its steering, so the slice simulates
+its schematic (design notes). Noise figures are estimates from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 Operating conditions
 --------------------
@@ -120,13 +120,13 @@ decision delays that the whole slice shows at its corners.
      - Figure
      - Source
    * - Setup margin at the capture edge, every bit, fast mode
-     - at least 11.2 ns (ss_hot)
-     - transistors (slice_sine, CI run of 8f766d6)
+     - at least 11.7 ns (ss_hot)
+     - transistors (slice_sine, CI run of b0fc06c)
    * - Hold margin at the capture edge, every bit, fast mode
      - at least 16.7 ns (ff_hot)
      - transistors (slice_sine, same run)
    * - Bit change after its launching edge, every bit, fast mode
-     - 1.09 ns (ff_hot) to 4.41 ns (ss_hot), none outside 0.8 to 6.0 ns
+     - 1.04 ns (ff_hot) to 3.91 ns (ss_hot), none outside 0.8 to 6.0 ns
      - transistors (slice_sine, same run, ``launch_min_ns``,
        ``launch_max_ns``, ``launch_outside_window``)
    * - Last bit (b0) of sample n captured
@@ -212,8 +212,8 @@ Performance
 -----------
 
 The figures below are the worst over the four corners and, where a row asks
-for it, ten mismatch samples, from one CI run of commit 8f766d6 on a fresh
-clone (``signoff run signoff/slice.toml``, 27 minutes on 8 cores for the
+for it, ten mismatch samples, from one CI run of commit b0fc06c on a fresh
+clone (``signoff run signoff/slice.toml``, 31 minutes on 8 cores for the
 whole ``.ci/run``). The margin is the distance to the limit, negative where
 the row is not met. The logic rows run once, with their own timing corners
 in the stock flow.
@@ -230,33 +230,34 @@ in the stock flow.
      - Bench
    * - residue_gain
      - 1.50 to 1.70, every corner and sample
-     - 1.5684 (ff_hot, sample 9) to 1.6190
-     - 0.0684
-     - schematic
+     - 1.5508 to 1.6538 (ss_cold, sample 4)
+     - 0.0462
+     - extracted stage
      - stage_gain
    * - residue_linearity
      - at most 0.1 %FS
-     - 0.046 %FS (ff_hot)
-     - 0.054 %FS
-     - schematic
+     - 0.092 %FS (ss_hot)
+     - 0.008 %FS
+     - extracted stage
      - stage_residue
    * - settling_fast
      - at most 15 ns
-     - 13.93 ns (ss_hot)
-     - 1.07 ns
-     - schematic
+     - 14.00 ns (ss_hot); 14.50 ns with the extracted comparator
+       (``signoff/stage.toml``)
+     - 1.00 ns
+     - extracted stage
      - stage_settle
    * - settling_lowpower
      - at most 60 ns
-     - 30.22 ns (ss_hot)
-     - 29.78 ns
-     - schematic
+     - 27.66 ns (ss_hot)
+     - 32.34 ns
+     - extracted stage
      - stage_settle
    * - stage_stability
      - at most 5% overshoot
-     - 0.021% (ss_cold)
-     - 4.98%
-     - schematic
+     - 0.098% (ff_hot)
+     - 4.90%
+     - extracted stage
      - stage_settle
    * - track_bandwidth
      - at least 500 MHz at ss_cold
@@ -272,32 +273,32 @@ in the stock flow.
      - frontend_ac
    * - input_noise
      - at most 0.4 LSB at ss_hot
-     - 0.509 LSB, an estimate from .noise, not met
-     - -0.109 LSB
-     - schematic
+     - 0.514 LSB, an estimate from .noise, not met
+     - -0.114 LSB
+     - extracted stage
      - frontend_noise
    * - function_typical
      - at least 7.0 bit at tt
-     - 7.840 bit
-     - 0.840 bit
+     - 7.816 bit
+     - 0.816 bit
      - transistors
      - slice_sine
    * - function
      - at least 7.0 bit, every corner
-     - 7.816 bit (ff_hot)
-     - 0.816 bit
+     - 7.796 bit (ss_hot)
+     - 0.796 bit
      - transistors
      - slice_sine
    * - power_fast
      - at most 10 mW at tt
-     - 8.281 mW
-     - 1.719 mW
+     - 8.370 mW
+     - 1.630 mW
      - transistors
      - slice_sine
    * - power_lowpower
      - at most 3 mW at tt
-     - 2.299 mW
-     - 0.701 mW
+     - 2.329 mW
+     - 0.671 mW
      - transistors
      - slice_lowpower
    * - enob
@@ -314,14 +315,14 @@ in the stock flow.
      - model_adc
    * - enob_lowpower (stretch)
      - at least 7.3 bit
-     - 6.075 bit (ss_hot), not met
-     - -1.225 bit
+     - 6.066 bit (ss_hot), not met
+     - -1.234 bit
      - model
      - model_adc
    * - model_agreement
      - at most 1.0 LSB rms at tt
-     - 0.124 LSB
-     - 0.876 LSB
+     - 0.184 LSB
+     - 0.816 LSB
      - model against transistors
      - slice_sine
    * - radix_bench
@@ -362,14 +363,14 @@ in the stock flow.
      - radix_flow
    * - comparator_threshold (project row)
      - within 12.5% of the stage range, every corner and sample, both speeds
-     - 9.24% (ss_cold, sample 2)
-     - 3.26%
-     - schematic
+     - 16.63% (ss_cold, sample 2), 6 of 80 values outside, not met
+     - -4.13%
+     - extracted stage
      - stage_gain
    * - lowpower_conversion (project row)
      - eight DC inputs within 2 LSB at 8 MS/s, every corner
-     - 1.22 LSB (ff_hot)
-     - 0.78 LSB
+     - 1.20 LSB (ff_hot)
+     - 0.80 LSB
      - transistors
      - slice_lowpower
    * - converter_rtl, converter_rtl_lowpower (project rows)
@@ -380,8 +381,8 @@ in the stock flow.
      - model_adc
    * - bit_launch_window (project row)
      - no bit change outside 0.8 to 6.0 ns after its launching edge, every corner
-     - 0 (1.09 to 4.41 ns)
-     - 0.29 ns early, 1.59 ns late
+     - 0 (1.04 to 3.91 ns)
+     - 0.24 ns early, 2.09 ns late
      - transistors
      - slice_sine
    * - vi_pair_margin, vi_tail_margin (project rows)
@@ -392,29 +393,31 @@ in the stock flow.
      - frontend_ac
    * - vi_pair_margin_transient, vi_tail_margin_transient (project rows)
      - at least 0 mV over the sine record, every corner
-     - 99.5 mV (ff_hot), 27.5 mV (ss_cold)
+     - 99.7 mV (ff_hot), 27.4 mV (ss_cold)
      - as shown
      - transistors
      - slice_sine
    * - output_cascode_margin, reference_cascode_margin, copy_cascode_margin (project rows)
      - at least 0 mV in transients, both speeds, every corner
-     - 34.1 mV (ss_hot), 9.5 mV (ss_hot), 261.8 mV (ss_hot, low power)
+     - 25.4 mV (ss_hot), 40.4 mV (ss_hot), 242.4 mV (ss_hot, low power)
      - as shown
-     - schematic
+     - extracted stage
      - stage_settle
    * - output_nmos_margin, output_pmos_margin (project rows)
      - at least 0 mV in transients, both speeds, every corner
-     - 34.1 mV (ss_hot), 82.9 mV (ff_hot, low power)
+     - 25.4 mV (ss_hot), 81.3 mV (ff_hot, low power)
      - as shown
-     - schematic
+     - extracted stage
      - stage_settle
 
-Two rows are not met and stand in the pending list. The noise estimate
-splits at ss_hot into 0.114 LSB from the track/hold, 0.153 from the V/I,
-0.269 from stage 1 and 0.388 from stages 2 to 14. The model carries the
+Three rows are not met and stand in the pending list. The noise estimate
+splits at ss_hot into 0.114 LSB from the track/hold, 0.155 from the V/I,
+0.277 from stage 1 and 0.388 from stages 2 to 14. The model carries the
 same sampled noise and its ENOB follows it, while the transistor slice,
-whose devices are silent in transient, converts at 7.82 to 7.84 bit. The
-design notes keep the attempts and the analysis.
+whose devices are silent in transient, converts at 7.80 to 7.83 bit. The
+comparator's threshold misses in low power with its MOS lift capacitors on
+the schematic, and reads at most 11.9% on both extracted cells. The design
+notes keep the attempts and the analysis.
 
 The model's figures at each corner, fast mode then low power (model_adc in
 the same CI run):
@@ -428,31 +431,31 @@ the same CI run):
      - ENOB at 8 MS/s (3.75 MHz)
      - Missing codes
    * - tt
-     - 6.927
-     - 6.934
-     - 6.158
+     - 6.932
+     - 6.956
+     - 6.178
      - 0, 0
    * - ss_cold
-     - 6.977
-     - 6.995
-     - 6.205
+     - 6.986
+     - 6.985
+     - 6.208
      - 0, 0
    * - ss_hot
      - 6.874
-     - 6.896
-     - 6.075
+     - 6.874
+     - 6.066
      - 0, 0
    * - ff_hot
-     - 6.889
-     - 6.872
-     - 6.124
+     - 6.908
+     - 6.891
+     - 6.160
      - 0, 0
 
 ENOB near DC and at 15 MHz agree within 0.03 bit at every corner, so the
 model's track/hold aperture, third-order terms and stage memory cost no
 measurable resolution at 15 MHz. On slice_sine's own 32 sampling instants
-the model's calibrated codes lie within 0.124 to 0.258 LSB rms of the
-transistor slice's over the corners, 0.561 LSB at the most.
+the model's calibrated codes lie within 0.112 to 0.219 LSB rms of the
+transistor slice's over the corners, 0.544 LSB at the most.
 
 Every model ENOB above is (SINAD - 1.76)/6.02 of the converter's 8-bit codes,
 with SINAD measured on the -0.5 dBFS sine itself and not referred to full
@@ -469,7 +472,7 @@ Model under stage mismatch
 --------------------------
 
 This record was made on the stage and comparator before their redesign for
-noise and has not been run again. The model above gives its fourteen stages
+noise and their redraw, and has not been run again. The model above gives its fourteen stages
 the corner's one set of values.
 ``make mismatch`` of be0f80c (doc/results/mismatch.txt) draws each stage's
 gain, output offset and threshold from the spread of stage_gain's ten
@@ -526,11 +529,11 @@ same CI run). The rest of the total is the 10 uA reference current.
      - Fast (mW)
      - Low power (mW)
    * - 14 stages
-     - 7.275
-     - 1.972
+     - 7.316
+     - 1.990
    * - 14 comparators
-     - 0.532
-     - 0.165
+     - 0.542
+     - 0.168
    * - V/I
      - 0.165
      - 0.047
@@ -538,16 +541,16 @@ same CI run). The rest of the total is the 10 uA reference current.
      - 0.182
      - 0.069
    * - Clock phases
-     - 0.109
-     - 0.027
+     - 0.146
+     - 0.037
    * - Track/hold
      - 0.000
      - 0.000
    * - Whole slice
-     - 8.281
-     - 2.299
+     - 8.370
+     - 2.329
 
-Over the corners the fast-mode total runs from 7.40 mW (ss_cold) to 9.31 mW
+Over the corners the fast-mode total runs from 7.48 mW (ss_cold) to 9.41 mW
 (ff_hot). The radix converter is not in these figures.
 
 Layout
@@ -564,19 +567,22 @@ slice's column:
   the crossing of the outputs is drawn inside the stage.
 - The comparator's sense and steering pins face the stage's at the same
   heights and in the same order. The sense wires are of equal length inside
-  each cell (76.0 um in the stage, 52.6 um in the comparator).
+  each cell (76.0 um in the stage, 47.1 um in the comparator).
 - vss, vdd and the bias lines (vnc, vnb, vpb, vpc in the stage, speed in
   the comparator) run through both cells on metal 3 from the bottom edge to
   the top edge. The clocks alternate between neighbouring tiles, so track
   enters each stage at its left edge and latch each comparator at its right
   edge; the bits d and db leave on the right.
 - The input diodes and held mirrors of both sides form one common-centroid
-  row with dummies, checked by ``make array_check``; the comparator is drawn
-  mirror-symmetric about one axis.
+  row with dummies, checked by ``make array_check``. The comparator is drawn
+  mirror-symmetric about one axis, its input and latch pairs in ABBA order
+  with dummies.
 
 Every pin lies on its cell's boundary (``make tile_check``). Both cells pass
-signoff's DRC and LVS, and the benches simulate their merged extracted
-netlists (``make extracted``). The column (``make column``) is placed by
+signoff's DRC and LVS, and ``signoff/stage.toml`` simulates their merged
+extracted netlists (``make extracted``); the slice simulates the extracted
+stage and the comparator's schematic, because the drawn comparator's latch
+nodes carry about 21 fF each and glitch its steering (design notes). The column (``make column``) is placed by
 abutment alone for its area and floorplan; its own DRC and LVS go through
 signoff once the whole slice is drawn.
 

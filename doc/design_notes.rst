@@ -499,7 +499,9 @@ Drawn stage slower than its schematic
    to use what settling at ss_hot allows, so they give back what the wiring
    took: 9.0 um (14.64 ns), then 8.5 um once the extracted comparator and
    its MOS lift capacitors were in (14.92 ns at ss_hot, ``signoff run
-   signoff/stage.toml``), and 8.0 um, 0.13 pF, to keep some margin (14.52 ns).
+   signoff/stage.toml``), and 8.0 um, 0.13 pF, to keep some margin (14.52 ns;
+   14.50 ns with the ABBA comparator in the CI run of b0fc06c, and 14.00 ns
+   with the comparator's schematic, which the slice simulates).
    frontend_noise on the extracted stage read 0.495 LSB at ss_hot with 9.0 um
    capacitors and 0.514 LSB with 8.0 um.
 
@@ -535,8 +537,9 @@ Next sample coupled onto the held gates in the redrawn stage
    where that track ends, sets the balance. The lengths trade the first
    point of the ladder (whose next step is -54 uA) against the point that
    follows the large step, so no length zeroes both. With lines of 4.5 and
-   6.5 um the row is met at tt, ss_cold and ff_hot and missed at ss_hot (see
-   "Residue linearity at ss_hot on the drawn cells" under Open).
+   6.5 um the row is met at tt, ss_cold and ff_hot on both extracted cells,
+   and at every corner with the comparator's schematic (see "Residue
+   linearity with the drawn comparator").
 
 First DRC of the redrawn stage
    Signoff's DRC found the bottom plates of the hold capacitors too near the
@@ -560,48 +563,84 @@ Comparator thresholds off centre on the first redrawn comparator
    partner, each pair's two units stand on their own side so that no pair net
    crosses the axis, shared devices are split into half units on each side,
    and short trims from one table make up what the stage's fixed pin order
-   leaves. Every partner pair's extracted total now agrees within 0.055 fF,
+   leaves. Every partner pair's extracted total then agreed within 0.055 fF,
    and stage_gain read at most 10.3% at tt and ss_cold and 11.8% at ss_hot
-   and ff_hot over ten samples and both speeds.
+   and ff_hot over ten samples and both speeds. That drawing stood each
+   pair's units side by side, which is not common-centroid. The pairs are now
+   ABBA on the axis again, with each partner net's track carried to the same
+   span and the couplings from the nets that switch after sampling (fire,
+   latch, latchb) into gatep and gaten made equal as well as the totals:
+   0.06 fF more from gatep to fire moved the fast threshold by 1.6% of the
+   range, and 0.2 fF more from gaten to latch by 3.1%. stage_gain on both
+   extracted cells then read at most 11.9% (ff_hot) over the four corners,
+   ten samples and both speeds.
 
-Open
-----
+Steering glitch from the drawn comparator's latch nodes
+   The first CI run with both extracted cells failed stage_stability
+   (23.1% at ss_cold, 10.2% at tt) and reference_cascode_margin (-50 mV at
+   tt), and at ss_hot model_char found the comparator's decisions out of
+   order (-1 at -1.35 uA, +1 at -2.04 uA), so every model row gave no
+   figure. The extracted stage with the comparator's schematic met all of
+   them. A run at tt that saved the steering nets showed why: for 2 ns
+   after latch both steerpb and steernb rose to 0.8 to 1.1 V and both steerp
+   and steern fell to 0.1 to 0.25 V, so all four steering switches were half
+   on, crb fell to 0.36 V and the output glitched, before the latch
+   resolved. Each latch node carries about 18 to 21 fF of wiring in the
+   drawn comparator (to vss and vdd, 3 fF to its partner, 2.6 fF to its own
+   inverter's output), against a few fF on the schematic, so the common-mode
+   droop of both nodes outlasts the first inverters' threshold before
+   regeneration separates them. A stronger first-inverter PMOS (2 um for
+   0.84) raised that threshold and made it worse (-37 mV at tt). The slice
+   therefore simulates the comparator's schematic with the extracted stage,
+   and the comparator is signed off as drawn in ``signoff/stage.toml``
+   (DRC, LVS, extraction and the stage's settling) until it is drawn with
+   short latch nodes (``signoff/pending``).
 
-Residue linearity at ss_hot on the drawn cells
-   stage_residue on the extracted stage and comparator reads 0.1035 %FS at
-   ss_hot against the row's 0.1 (0.079 at ff_hot, 0.072 at tt, 0.090 at
-   ss_cold; the schematics read 0.040 at ss_hot). The largest error, +93 to
-   +106 nA, sits on the top point of the ladder at 44.7 uA, 99% of the
-   stage's range; the extracted driver stage carries its ladder 5% wider
-   than the schematic one, whose top point (42.6 uA, -36 nA) stays further
-   from the edge. Four attempts are recorded, all at ss_hot:
+Residue linearity with the drawn comparator
+   With both extracted cells, stage_residue read 0.1035 %FS at ss_hot
+   against the row's 0.1, its largest error (+93 to +106 nA) on the top
+   point of the ladder at 44.7 uA. Four attempts at ss_hot moved it little:
 
    .. list-table::
       :header-rows: 1
 
       * - Attempt
         - residue at ss_hot (%FS)
-        - top point (nA)
       * - own lines 3.0 and 5.0 um, 0.15 pF
         - 0.112
-        - +101
       * - own lines 3.0 and 8.0, 4.5 and 6.5, 2.0 and 3.0 um
         - 0.106, 0.107, 0.118
-        - +96, +96, +106
       * - trackb's coupling to the two hold gates balanced (0.33 fF added to
           g2p in the extracted netlist)
         - 0.121
-        - -39 (the point after the large step went to -108)
       * - hold capacitors 0.13 pF (settling 14.52 ns instead of 14.92)
         - 0.1035
-        - +93
 
-   The top point does not follow the coupling trims or the faster settling,
-   which points to the stage itself at the edge of its range at ss_hot, where
-   the output node's NMOS side has its least margin (28 mV). The next-sample
-   part is dynamic here: with the clock at half speed (``--at tclk=62.5n``)
-   the first point's error went from -69 to 0 nA, though that record covers
-   only the lower half of the ladder. The row stays pending with 0.1035 %FS.
+   The error came from the drawn comparator's steering glitch (above): with
+   the extracted stage and the comparator's schematic the row reads 0.092
+   %FS at ss_hot and at most 0.072 elsewhere.
+
+
+Open
+----
+
+Drawn comparator not yet in the slice
+   The slice simulates the comparator's schematic, because the drawn
+   comparator's latch nodes glitch the steering (see "Steering glitch from
+   the drawn comparator's latch nodes"). Its next drawing must keep each
+   latch node to a few fF: the latch pairs, the reset devices and the first
+   inverters beside one another, with the latch nodes on short tracks of
+   their own.
+
+Comparator threshold with MOS lift capacitors
+   With the extracted stage and the comparator's schematic, stage_gain puts
+   6 of 80 values outside 12.5%, at most 16.6% (ss_cold sample 2), all in low
+   power; the CI run of 8f766d6, with the vpp lift capacitors and the
+   stage's schematic, read at most 9.2%. The MOS capacitors lift 22% more at
+   tt than the vpp ones, which leaves the latch pair less gain over its
+   offset. On both extracted cells the same corners and samples read at most
+   11.9%. The row stays pending until the comparator is drawn again and the
+   lift is sized on the drawn cell.
 
 Model mismatch draws
    This record is of the stage and comparator before the noise redesign and
@@ -943,6 +982,8 @@ Changes to the architecture's numbers
 - Each hold gate carries a 0.13 pF MIM capacitor (8.0 um square), sized so
   that the drawn stage with its wiring settles under 15 ns at ss_hot, and the
   hold switch is an LVT NMOS of 4/0.15 um (0.61 kohm at ss_hot, 0.23/gm1).
+- The comparator's gate-lift capacitors are nfet_01v8 devices of 1/0.5 um
+  used as capacitors (154 mV of lift at tt, 135 mV at ss_hot in fast mode).
 - The stage and comparator form one tile, the comparator against the
   stage's right side. Fourteen tiles abut in a column: each stage's inputs
   enter at the bottom edge under its outputs at the top, supplies and bias

@@ -307,12 +307,16 @@ the cascodes, the wiring between cells and the bias lines (findings 14, 18 to
        heights, sense wires of equal length in both cells (76.0 and 38.2 um),
        supplies and bias on tracks through the column. The top level and the
        fixture keep estimated loads only on holdp, holdn, the V/I's outputs
-       and the bias and clock lines.
+       and the bias and clock lines. The slice simulates the extracted stage
+       and, while the drawn comparator's latch nodes glitch its steering, the
+       comparator's schematic (pending).
      - ``make tile_check`` in CI (every pin on its cell's edge, outputs over
        inputs, facing pins at one height, through tracks at one x, equal
-       heights); stage_gain at every corner and sample in both speeds on the
-       extracted cells (``comparator_threshold``);
-       ``tests/test_top_netlist.py`` and ``tests/test_tile_check.py``.
+       heights); stage_gain at every corner and sample in both speeds
+       (``comparator_threshold``: at most 11.9% on both extracted cells in a
+       run outside CI, and in CI on the extracted stage with the comparator's
+       schematic); ``tests/test_top_netlist.py`` and
+       ``tests/test_tile_check.py``.
    * - 32
      - A swap inside the common-centroid array passes LVS.
      - moderate
