@@ -224,11 +224,6 @@ proc stubs {} {
     return $result
 }
 
-proc track_of_channel {channel} {
-    global track_y
-    return [dict get $track_y $channel]
-}
-
 # Stubs of two nets that would touch are a mistake in the tables, never moved here.
 proc check_stubs {stubs} {
     global stub_space
@@ -262,17 +257,6 @@ proc check_columns {columns} {
             }
         }
     }
-}
-
-# The lowest and highest track of a net over every channel.
-proc net_span {net} {
-    global track_y
-    set ys {}
-    dict for {channel tracks} $track_y {
-        if {[dict exists $tracks $net]} {lappend ys [dict get $tracks $net]}
-    }
-    if {$ys eq {}} {error "$net has no track"}
-    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
 # DRAWING

@@ -22,29 +22,29 @@ def check(path, *options):
 
 
 def test_centred_array_passes():
-    status, output, offset = check(CASES / "array_centred.ext")
+    status, output, offset = check(CASES / "array_centred_ext.txt")
     assert (status, offset) == (0, 0.0)
     assert output.splitlines()[:3] == ["a_378_5454#/a_4588_5480# 2 0.0", "dummy 2 0.0", "inp/a_1202_5480# 2 0.0"]
 
 
 def test_one_unit_moved_gives_half_its_shift():
-    status, output, offset = check(CASES / "array_one_off.ext")
+    status, output, offset = check(CASES / "array_one_off_ext.txt")
     assert (status, offset) == (1, 50.0)
     assert "inp/a_1202_5480# 2 50.0" in output
 
 
-@pytest.mark.parametrize("name", ["array_two_off.ext", "array_two_off_reversed.ext"])
+@pytest.mark.parametrize("name", ["array_two_off_ext.txt", "array_two_off_reversed_ext.txt"])
 def test_larger_of_two_offsets_reported(name):
     assert check(CASES / name)[::2] == (1, 70.0)
 
 
 def test_other_size_finds_no_array():
-    status, output, offset = check(CASES / "array_centred.ext", *UNITS[:3], "3", *UNITS[4:])
+    status, output, offset = check(CASES / "array_centred_ext.txt", *UNITS[:3], "3", *UNITS[4:])
     assert (status, offset) == (1, None)
     assert "no array" in output
 
 
-@pytest.mark.parametrize("name", ["no_such.ext", "empty.txt", "array_garbled.ext"])
+@pytest.mark.parametrize("name", ["no_such.ext", "empty.txt", "array_garbled_ext.txt"])
 def test_unreadable_input_fails(name):
     status, output, offset = check(CASES / name)
     assert (status, offset) == (1, None)
