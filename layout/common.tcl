@@ -290,7 +290,6 @@ proc draw_wiring {top columns extend} {
 
     # the x of every point that each track must reach
     set reach {}
-    set column_vias {}
     set vias {}
     foreach stub $all_stubs {
         lassign $stub net x y1 y2 channel
@@ -319,7 +318,6 @@ proc draw_wiring {top columns extend} {
                 if {$y >= $low && $y <= $high} {
                     via2_at $x $y
                     dict lappend reach "$channel $net" $x
-                    dict lappend column_vias "$channel $net" $x
                 }
             }
         }

@@ -106,7 +106,6 @@ set rows [list \
     [row sources p $row_x $sources] \
     [row output_cascodes p [expr {$row_x + 7600}] $output_cascodes 1]]
 set height [stack_rows $rows $channels 0]
-foreach row $placed {puts "ROW [dict get $row name] [dict get $row ring]"}
 set width [expr {[tcl::mathfunc::max {*}[lmap row $placed {lindex [dict get $row ring] 2}]] + 1500}]
 
 # ARRAY CENTRE
@@ -153,11 +152,15 @@ lappend columns [list track $switch_x [expr {[track_of 3 track] - 200}] [expr {[
     [list gcm [expr {$row_x + 3000}] [expr {[track_of 1 gcm] - 200}] [expr {[track_of 6 gcm] + 200}]]
 
 # EDGES
+# Pins on the right edge, each on its track in the channel given, facing the comparator's.
+set right_pins {sensep 1 sensen 1 steerp 5 steerpb 5 steern 5 steernb 5 vss 4 vdd 6}
+
 # The sense tracks run from their devices to the comparator, the one with the shorter stubs
 # starting further out, so that both wires are equally long.
+set placed_stubs [stubs]
 set sense_start {}
 set sense_stubs {}
-foreach stub [stubs] {
+foreach stub $placed_stubs {
     lassign $stub net x y1 y2
     if {$net ni {sensep sensen}} continue
     dict lappend sense_start $net $x
@@ -179,17 +182,17 @@ foreach net {sensep sensen} other {sensen sensep} {
 # the difference of the next sample cancels. The lengths were set on the extracted residue.
 set own_line_p 4500             ;# inp beside g2p, left of inn's first pin
 set own_line_n 6500             ;# inn beside g2n, right of inp's last pin
-proc pin_xs {net channel} {
-    return [lmap stub [stubs] {if {[lindex $stub 0] eq $net && [lindex $stub 4] == $channel} {lindex $stub 1} else continue}]
+proc pin_xs {stubs net channel} {
+    return [lmap stub $stubs {if {[lindex $stub 0] eq $net && [lindex $stub 4] == $channel} {lindex $stub 1} else continue}]
 }
-set own_to_p [expr {[tcl::mathfunc::min {*}[pin_xs inn 2]] - 700}]
-set own_from_n [expr {[tcl::mathfunc::max {*}[pin_xs inp 2]] + 700}]
+set own_to_p [expr {[tcl::mathfunc::min {*}[pin_xs $placed_stubs inn 2]] - 700}]
+set own_from_n [expr {[tcl::mathfunc::max {*}[pin_xs $placed_stubs inp 2]] + 700}]
 set own_lines [list \
     inp [track_of 2 inn] [expr {$own_to_p - $own_line_p}] $own_to_p [expr {$own_to_p - $own_line_p + 250}] \
     inn [track_of 2 inp] $own_from_n [expr {$own_from_n + $own_line_n}] [expr {$own_from_n + $own_line_n - 250}]]
 lappend extend [list inp 2 [lindex $own_lines 4]] [list inn 2 [lindex $own_lines end]] [list g2n 2 [expr {$own_from_n + $own_line_n + 300}]]
 
-foreach {net channel} {sensep 1 sensen 1 steerp 5 steerpb 5 steern 5 steernb 5 vss 4 vdd 6} {
+foreach {net channel} $right_pins {
     lappend extend [list $net $channel $width]
 }
 lappend extend [list vss 5 [expr {$width - 1000}]]
@@ -228,7 +231,7 @@ foreach side {p n} {
     edge_label out$side [dict get $input_x $side] $height metal3
 }
 edge_label track 0 [track_of 3 track] metal2
-foreach {net channel} {sensep 1 sensen 1 steerp 5 steerpb 5 steern 5 steernb 5 vss 4 vdd 6} {
+foreach {net channel} $right_pins {
     edge_label $net $width [track_of $channel $net] metal2
 }
 
@@ -238,7 +241,7 @@ set handle [open build/layout/stage_edge.tcl w]
 puts $handle "# written by layout/stage.tcl: the stage's height and the y of each pin on its right edge, in nm"
 puts $handle "set tile_height $height"
 puts $handle "set stage_width $width"
-foreach {net channel} {sensep 1 sensen 1 steerp 5 steerpb 5 steern 5 steernb 5 vss 4 vdd 6} {
+foreach {net channel} $right_pins {
     puts $handle "dict set stage_edge $net [track_of $channel $net]"
 }
 close $handle
